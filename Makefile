@@ -1,11 +1,21 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 JOBS ?= 4
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+export PDK_ROOT TMPDIR := /tmp
 
-.PHONY: all test signoff clean
+.PHONY: all cells logic test signoff clean
 
-all:
+all: cells logic
 
-test:
+# leaf schematics
+build/cells/%.spice: xschem/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
+
+include $(wildcard mk/*.mk)
+
+test: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
