@@ -1,0 +1,1 @@
+cells: build/cells/sampler.spice
