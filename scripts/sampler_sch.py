@@ -55,8 +55,9 @@ def text(x, y, words):
     return f"T {{{words}}} {x} {y} 0 0 0.3 0.3 {{}}"
 
 
-def main():
-    root = pathlib.Path(__file__).resolve().parent.parent
+def schematic():
+    global label_count
+    label_count = 0
     ports = (["vinp", "vinn", "vcm", "topp", "topn", "smp", "smp_b", "tsmp"]
              + [f"botp_{i}" for i in range(17, -1, -1)]
              + [f"botn_{i}" for i in range(17, -1, -1)]
@@ -98,7 +99,12 @@ def main():
         out.append(label(x, y + 30, "avss", True))
     out.append(text(0, y + 60, "wire loads: input routing past 18 gates per side, vcm to the top switches"))
 
-    (root / "xschem" / "sampler.sch").write_text("\n".join(out) + "\n")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    root = pathlib.Path(__file__).resolve().parent.parent
+    (root / "xschem" / "sampler.sch").write_text(schematic())
 
 
 if __name__ == "__main__":
