@@ -1,6 +1,6 @@
 Reference node named vref in a testbench
 ========================================
 
-The first run of ``dac_nodes`` gave bit steps of about a third of their expected size and settling times near 60 ns, and the reference source delivered no current at all. The testbench had called its reference node ``vref``, the same name as the ``.param vref`` that every run defines. On a subcircuit instance line ngspice put the parameter's value in place of that node name, so ``cdac`` was connected to a floating node named after the value and the pull-ups had no source.
+The first run of ``dac_nodes`` gave bit steps of about a third of their expected size and settling times near 60 ns, and the reference source delivered no current at all. The testbench had called its reference node ``vref``, the same name as the ``.param vref`` that every run defines, and that node is the 111th on the ``cdac`` instance line. ngspice 45 replaces a node name that equals a parameter when it stands at the 100th position of a subcircuit instance line or later, so ``cdac`` was connected to a floating node and the pull-ups had no source. Small decks with the node early on the line, or with fewer than 99 nodes before it, work as expected, which is why the fault did not show in ``sampler_ron``.
 
-The testbench now names the node ``reference``. Inside a subcircuit a port named ``vref`` is unaffected, so ``cdac`` keeps its port name. Every testbench must avoid node names that equal a parameter (``vdd``, ``dvdd``, ``vref``) on a subcircuit line.
+The testbench now names the node ``reference``. Any level that instantiates ``cdac`` must do the same, because its ``vref`` port stands at position 111 and the port order is fixed. A net named ``vref`` on that line will be cut off from the pull-ups without any warning.

@@ -70,8 +70,8 @@ def deck():
     lines = ["capacitor DAC steps, settling and reference charge per node", "",
              ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", ""]
 
-    # the reference node must not be called vref: ngspice puts the value of .param vref
-    # in place of a node of that name on a subcircuit line
+    # never call the reference node vref: ngspice replaces a node named like a .param
+    # from the 100th position of a subcircuit line on, and it is the 111th on cdac's
     lines += ["* supplies and reference",
               "vavdd avdd_src 0 {vdd}", "ravdd avdd_src avdd 1",
               "vdvdd dvdd_src 0 {dvdd}", "rdvdd dvdd_src dvdd 1",
