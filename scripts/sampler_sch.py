@@ -68,7 +68,7 @@ def schematic():
         out.append(f"C {{devices/iopin.sym}} -400 {number * 20} 0 0 {{name=p{number} lab={port}}}")
 
     out.append(text(0, -300, "input transmission gates, one 2/4 um leg per 16 unit capacitors"))
-    out.append(text(0, -260, "unit leg: even part of ron 164 ohm on the 128-unit node at ss_cold"))
+    out.append(text(0, -260, "unit leg: even part of ron 149 ohm on the 128-unit node at ss_cold"))
     for row, side in enumerate("pn"):
         y = row * 400
         for column, index in enumerate(range(17, -1, -1)):

@@ -51,7 +51,7 @@ C {devices/iopin.sym} -400 860 0 0 {name=p43 lab=botn_0}
 C {devices/iopin.sym} -400 880 0 0 {name=p44 lab=avdd}
 C {devices/iopin.sym} -400 900 0 0 {name=p45 lab=avss}
 T {input transmission gates, one 2/4 um leg per 16 unit capacitors} 0 -300 0 0 0.3 0.3 {}
-T {unit leg: even part of ron 164 ohm on the 128-unit node at ss_cold} 0 -260 0 0 0.3 0.3 {}
+T {unit leg: even part of ron 149 ohm on the 128-unit node at ss_cold} 0 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MNp17
 L=0.5
 W=16
