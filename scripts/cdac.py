@@ -48,11 +48,12 @@ def mosfet(name, drain, gate, source, body, model, width, length):
 
 
 def ports():
-    names = ["topp", "topn"]
+    # supplies early: ngspice swaps a node named like a .param (vref) for its value past node 99
+    names = ["topp", "topn", "vref", "avdd", "avss"]
     names += [f"botp_{i}" for i in NODES] + [f"botn_{i}" for i in NODES]
     for side in SIDES:
         names += [f"up_b_{side}_{i}" for i in NODES] + [f"down_{side}_{i}" for i in NODES]
-    return names + ["vref", "avdd", "avss"]
+    return names
 
 
 def netlist():

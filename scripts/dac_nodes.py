@@ -113,7 +113,7 @@ def deck():
     gates = []
     for side in "pn":
         gates += [f"up_b_{side}_{i}" for i in NODES] + [f"down_{side}_{i}" for i in NODES]
-    lines += ["xcdac topp topn " + " ".join(bottoms) + " " + " ".join(gates) + " reference avdd avss cdac", ""]
+    lines += ["xcdac topp topn reference avdd avss " + " ".join(bottoms) + " " + " ".join(gates) + " cdac", ""]
 
     end = SAMPLE + PERIOD * (len(STEPS) + 1)
     lines += [".control", "save v(topp) v(topn) v(vref_src) i(vvref)", f"tran 1n {end:g}n",

@@ -47,9 +47,9 @@ def test_no_multiplier_on_units():
 
 def test_port_order():
     first = cdac.netlist().splitlines()[0].split()
-    assert first[:5] == [".subckt", "cdac", "topp", "topn", "botp_17"]
+    assert first[:8] == [".subckt", "cdac", "topp", "topn", "vref", "avdd", "avss", "botp_17"]
     assert first[first.index("botp_0") + 1] == "botn_17"
-    assert first[first.index("down_n_0") + 1:] == ["vref", "avdd", "avss"]
+    assert first[-1] == "down_n_0"
     assert first.index("up_b_p_17") < first.index("down_p_17") < first.index("up_b_n_17") < first.index("down_n_17")
 
 
