@@ -18,6 +18,8 @@ T {64.5 kohm sets the core current} 220 -220 0 0 0.15 0.15 {}
 T {L = 3.5 um puts vcm at 0.65 V} 860 -250 0 0 0.15 0.15 {}
 T {wide, so Vgs sits near threshold
 and M5 keeps headroom at ss_cold} 860 -470 0 0 0.15 0.15 {}
+T {output branch at twice the stack current, so vcm is back within 2 mV
+of its level 312 ns after a 0.55 V step on both top plates} 860 -140 0 0 0.15 0.15 {}
 T {L = 40 um in two halves limits the
 standing current to about 0.1 uA} 840 60 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -700 0 0 {name=p1 lab=pd}
@@ -85,7 +87,7 @@ C {lab_pin.sym} 660 -310 0 1 {name=l28 lab=ref}
 C {lab_pin.sym} 620 -280 0 0 {name=l29 lab=ref}
 C {lab_pin.sym} 660 -280 0 1 {name=l30 lab=avss}
 C {lab_pin.sym} 660 -250 0 1 {name=l31 lab=avss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -440 0 0 {name=M8 W=4 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -440 0 0 {name=M8 W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -93,7 +95,7 @@ C {lab_pin.sym} 860 -470 0 1 {name=l32 lab=avdd}
 C {lab_pin.sym} 820 -440 0 0 {name=l33 lab=gn}
 C {lab_pin.sym} 860 -440 0 1 {name=l34 lab=avss}
 C {lab_pin.sym} 860 -410 0 1 {name=l35 lab=vcm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -280 0 0 {name=M9 W=1 L=3.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 -280 0 0 {name=M9 W=2 L=3.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
