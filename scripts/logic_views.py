@@ -197,28 +197,32 @@ def cosim_wrapper(core):
     outputs = [name for name, port in core["ports"].items() if port["direction"] == "output"]
     if inputs != ["clk", "pd", "cmp"]:
         raise SystemExit(f"{CORE} inputs are {inputs}, not clk pd cmp")
-    width = sum(len(core["ports"][name]["bits"]) for name in outputs)
-    declared = []
-    for name in outputs:
-        bits = len(core["ports"][name]["bits"])
-        declared.append(f"  wire {f'[{bits - 1}:0] ' if bits > 1 else ''}{name};")
+
+    # ivlng reads only the first 32 bits of a port, and hangs or drops bits beyond them
+    widths = {name: len(core["ports"][name]["bits"]) for name in outputs}
+    if max(widths.values()) > 32:
+        raise SystemExit(f"{CORE} has an output wider than 32 bits, which d_cosim cannot take")
+
+    def vector(name):
+        return f"[{widths[name] - 1}:0] " if widths[name] > 1 else ""
+
     text = [
         "`timescale 1ns / 1ps",
         "",
         "module sar_logic_cosim (",
         "  input  wire [2:0] inputs,",
-        f"  output wire [{width}:0] outputs",
+        "  output reg unknowns,",
+        ",\n".join(f"  output wire {vector(name)}{name}" for name in outputs),
         ");",
         "",
-        *declared,
-        f"  wire [{width - 1}:0] core_outputs = {{{', '.join(outputs)}}};",
+        f"  wire [{sum(widths.values()) - 1}:0] core_outputs = {{{', '.join(outputs)}}};",
         "",
         f"  {CORE} core (.clk(inputs[2]), .pd(inputs[1]), .cmp(inputs[0]), {', '.join(f'.{name}({name})' for name in outputs)});",
         "",
         "  // unknown flag",
         "  // armed 1 ns after pd is first seen high, once the clear has reached every flop",
         "  reg armed = 1'b0;",
-        "  reg unknowns = 1'b0;",
+        "  initial unknowns = 1'b0;",
         "",
         "  initial begin",
         "    wait (inputs[1] === 1'b1);",
@@ -227,8 +231,6 @@ def cosim_wrapper(core):
         "",
         "  always @(core_outputs or armed)",
         "    if (armed && ^core_outputs === 1'bx) unknowns <= 1'b1;",
-        "",
-        "  assign outputs = {unknowns, core_outputs};",
         "",
         "endmodule",
     ]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-RUNS = ROOT / "build/runs/logic"
+RUNS = ROOT / "build/runs/logic_icarus"
 
 
 def run(top, sources, *plusargs):

@@ -3,11 +3,9 @@
 module cosim_flag_tb;
 
   logic        clk = 1'b0, pd = 1'b1, cmp = 1'b0;
-  wire  [85:0] outputs;
-  wire         unknowns = outputs[85];
-  wire         latch_clk = wrapper.latch_clk;
+  wire         unknowns, latch_clk;
 
-  sar_logic_cosim wrapper (.inputs({clk, pd, cmp}), .outputs(outputs));
+  sar_logic_cosim wrapper (.inputs({clk, pd, cmp}), .unknowns(unknowns), .latch_clk(latch_clk));
 
   always #31.25 clk = ~clk;
 
