@@ -159,7 +159,7 @@ Both runs were single-threaded on this machine, timed with ``/usr/bin/time`` aro
 Deck               Simulated Set-up (s) Transient (s) Total CPU (s) Peak memory (MB)
 ================== ========= ========== ============= ============= ================
 ``logic_cosim`` tt 5.5 us    2.6        71.8          74.6          388
-``logic_gates`` tt 2.5 us    8.0        191.3         198.9         1,568
+``logic_gates`` tt 2.5 us    8.1        191.3         198.9         1,568
 ================== ========= ========== ============= ============= ================
 
 The gate view therefore costs about 0.6 MB per MOSFET and 77 CPU-seconds per simulated microsecond at a 1 ns print step, with KLU. Its set-up time stayed small, well below the superlinear trend measured for flip-flop chains.
