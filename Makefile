@@ -11,7 +11,7 @@ all: cells logic
 # leaf schematics
 build/cells/%.spice: xschem/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells -N $*.spice $<
 
 include $(wildcard mk/*.mk)
 

@@ -5,7 +5,7 @@ module sar_core (
   output logic [9:0]  data,
   output logic        valid,
   output logic        latch_clk,
-  output logic        track,
+  output logic        sample,
   output logic [17:0] up_b_p,
   output logic [17:0] down_p,
   output logic [17:0] up_b_n,
@@ -27,7 +27,7 @@ module sar_core (
   assign run = sync[1];
 
   // sequencer
-  logic       awake, conv, decide;
+  logic       awake, track, conv, decide;
   logic [3:0] count;
   logic       next_awake;
   logic [3:0] next_count;
@@ -54,6 +54,16 @@ module sar_core (
 
   // the decide flop changes only while clk is high, so the gate cannot glitch
   assign latch_clk = decide & ~clk;
+
+  // sampling instant on the falling edge in cycle 4, half a cycle before the plates reset,
+  // so the top-plate switches are fully open before any bottom plate moves
+  logic hold;
+
+  always_ff @(negedge clk or negedge clear_b)
+    if (!clear_b) hold <= 1'b0;
+    else    hold <= count != 4'd4;
+
+  assign sample = track & hold;
 
   // successive approximation register
   // decision[k] is the bit that switched DAC bit k (k = 0 is the LSB unit), rejected[k] its complement
@@ -124,12 +134,12 @@ module sar_logic (
 
   logic        clk_in, pd_in, cmp_in;
   logic [9:0]  data_out;
-  logic        valid_out, latch_clk_out, track_out, tsmp_inverted;
+  logic        valid_out, latch_clk_out, sample_out, tsmp_inverted;
   logic [17:0] up_b_p_out, down_p_out, up_b_n_out, down_n_out;
 
   sar_core core (
     .clk(clk_in), .pd(pd_in), .cmp(cmp_in),
-    .data(data_out), .valid(valid_out), .latch_clk(latch_clk_out), .track(track_out),
+    .data(data_out), .valid(valid_out), .latch_clk(latch_clk_out), .sample(sample_out),
     .up_b_p(up_b_p_out), .down_p(down_p_out), .up_b_n(up_b_n_out), .down_n(down_n_out)
   );
 
@@ -139,7 +149,7 @@ module sar_logic (
   sky130_fd_sc_hd__buf_2 buffer_cmp (.A(cmp), .X(cmp_in));
   sky130_fd_sc_hd__buf_2 buffer_valid (.A(valid_out), .X(valid));
   sky130_fd_sc_hd__buf_2 buffer_latch_clk (.A(latch_clk_out), .X(latch_clk));
-  sky130_fd_sc_hd__buf_2 buffer_tsmp (.A(track_out), .X(tsmp));
+  sky130_fd_sc_hd__buf_2 buffer_tsmp (.A(sample_out), .X(tsmp));
 
   // the input switches open one gate after the top-plate switch, so they are driven from the tsmp pin
   sky130_fd_sc_hd__buf_2 buffer_smp (.A(tsmp), .X(smp));

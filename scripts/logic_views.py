@@ -22,6 +22,7 @@ WIRE_PER_PIN = 0.5e-15
 # bridges of the co-simulation view
 BRIDGE_EDGE = "100p"
 BRIDGE_DELAY = "10p"
+WORD = 32
 
 
 def kit_spice():
@@ -198,24 +199,31 @@ def cosim_wrapper(core):
     if inputs != ["clk", "pd", "cmp"]:
         raise SystemExit(f"{CORE} inputs are {inputs}, not clk pd cmp")
 
-    # ivlng reads only the first 32 bits of a port, and hangs or drops bits beyond them
     widths = {name: len(core["ports"][name]["bits"]) for name in outputs}
-    if max(widths.values()) > 32:
-        raise SystemExit(f"{CORE} has an output wider than 32 bits, which d_cosim cannot take")
 
     def vector(name):
         return f"[{widths[name] - 1}:0] " if widths[name] > 1 else ""
 
+    # ivlng walks a changed port value bit by bit from its own width up, and spins for ever
+    # on stale bits that Icarus leaves above a narrow port's width, so every port is 32 bits
+    used = 1 + sum(widths.values())
+    words = -(-used // WORD)
+    padding = words * WORD - used
+    packed = ", ".join(["unknowns", *outputs] + ([f"{padding}'b0"] if padding else []))
     text = [
         "`timescale 1ns / 1ps",
         "",
         "module sar_logic_cosim (",
         "  input  wire [2:0] inputs,",
-        "  output reg unknowns,",
-        ",\n".join(f"  output wire {vector(name)}{name}" for name in outputs),
+        ",\n".join(f"  output wire [{WORD - 1}:0] word_{number}" for number in range(words)),
         ");",
         "",
+        *(f"  wire {vector(name)}{name};" for name in outputs),
+        "  reg unknowns;",
         f"  wire [{sum(widths.values()) - 1}:0] core_outputs = {{{', '.join(outputs)}}};",
+        f"  wire [{words * WORD - 1}:0] bundle = {{{packed}}};",
+        *(f"  assign word_{number} = bundle[{(words - number) * WORD - 1}:{(words - number - 1) * WORD}];"
+          for number in range(words)),
         "",
         f"  {CORE} core (.clk(inputs[2]), .pd(inputs[1]), .cmp(inputs[0]), {', '.join(f'.{name}({name})' for name in outputs)});",
         "",
@@ -234,7 +242,7 @@ def cosim_wrapper(core):
         "",
         "endmodule",
     ]
-    return text, outputs
+    return text, outputs, padding
 
 
 def cosim(path):
@@ -248,7 +256,7 @@ def cosim(path):
 
     cells = [(clean(name), cell) for name, cell in top["cells"].items() if cell["type"] != CORE]
     pins, mosfets = subckt_pins(kit_spice(), {cell["type"] for _, cell in cells})
-    wrapper, outputs = cosim_wrapper(core)
+    wrapper, outputs, padding = cosim_wrapper(core)
 
     lines = [f".subckt {TOP} {' '.join(required_ports())} dvdd dvss", "", "* port buffers"]
     pin_count = {}
@@ -281,11 +289,12 @@ def cosim(path):
 
     digital_in = [f"{node(bit)}_d" for bit in core_inputs]
     digital_out = ["unknowns_d"] + [f"{name}_d" for name in output_nodes]
+    padding_out = [f"padding_{number}_d" for number in range(padding)]
     lines += [
         "",
         "* bridges to the co-simulated netlist",
         f"Ainputs [{' '.join(node(bit) for bit in core_inputs)}] [{' '.join(digital_in)}] {TOP}_input",
-        f"Acore [{' '.join(digital_in)}] [{' '.join(digital_out)}] null {TOP}_core",
+        f"Acore [{' '.join(digital_in)}] [{' '.join(digital_out + padding_out)}] null {TOP}_core",
         f"Aoutputs [{' '.join(digital_out)}] [unknowns {' '.join(output_nodes)}] {TOP}_output",
         f".model {TOP}_input adc_bridge in_low={{dvdd/2}} in_high={{dvdd/2}} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}",
         f".model {TOP}_output dac_bridge out_low=0 out_high={{dvdd}} out_undef={{dvdd/2}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",

@@ -3,9 +3,10 @@
 module cosim_flag_tb;
 
   logic        clk = 1'b0, pd = 1'b1, cmp = 1'b0;
-  wire         unknowns, latch_clk;
+  wire [31:0]  word_0, word_1, word_2;
+  wire         unknowns = word_0[31], latch_clk = wrapper.latch_clk;
 
-  sar_logic_cosim wrapper (.inputs({clk, pd, cmp}), .unknowns(unknowns), .latch_clk(latch_clk));
+  sar_logic_cosim wrapper (.inputs({clk, pd, cmp}), .word_0(word_0), .word_1(word_1), .word_2(word_2));
 
   always #31.25 clk = ~clk;
 

@@ -51,6 +51,10 @@ module sar_logic_tb;
     end
   always @(posedge pd) decisions = 0;
 
+  // sampling instant on the falling edge in cycle 4
+  always @(negedge tsmp)
+    if (!pd && (cycle != 4 || clk !== 1'b0)) fail($sformatf("tsmp fell in cycle %0d with clk %b", cycle, clk));
+
   // latch clock only in decision cycles and never in power-down
   always @(posedge latch_clk) if (pd) fail("latch_clk in power-down");
 
