@@ -9,6 +9,8 @@ T {PMOS-input StrongARM, evaluates while clk is high} 400 -760 0 0 0.25 0.25 {}
 T {reset to avss, so nothing flows while clk is low} 400 60 0 0 0.25 0.25 {}
 T {inverters keep the load on oa and ob the same whatever the latch holds} 1100 -860 0 0 0.25 0.25 {}
 T {NAND set-reset latch, holds the decision through reset} 1500 -760 0 0 0.25 0.25 {}
+T {pmos at L = 0.5: one off min-length pfet leaks about 0.1 uA at ff_hot} 1500 -720 0 0 0.15 0.15 {}
+T {L = 0.5 to cut its leakage at ff_hot, 8 um keeps the evaluate current} 560 -720 0 0 0.15 0.15 {}
 T {1.2 um2 each, offset about 5 mV before the preamp's gain} 360 -420 0 0 0.15 0.15 {}
 T {ob rises when inp > inn} 900 -180 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -700 0 0 {name=p1 lab=inp}
@@ -34,7 +36,7 @@ C {lab_pin.sym} 20 -550 0 1 {name=l5 lab=clk_b}
 C {lab_pin.sym} -20 -520 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 20 -520 0 1 {name=l7 lab=avss}
 C {lab_pin.sym} 20 -490 0 1 {name=l8 lab=avss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -640 0 0 {name=M3 W=4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 -640 0 0 {name=M3 W=8 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -122,7 +124,7 @@ C {lab_pin.sym} 900 -30 0 1 {name=l49 lab=xb}
 C {lab_pin.sym} 860 0 0 0 {name=l50 lab=clk_b}
 C {lab_pin.sym} 900 0 0 1 {name=l51 lab=avss}
 C {lab_pin.sym} 900 30 0 1 {name=l52 lab=avss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -640 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -640 0 0 {name=M14 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -130,7 +132,7 @@ C {lab_pin.sym} 1520 -670 0 1 {name=l100 lab=avdd}
 C {lab_pin.sym} 1480 -640 0 0 {name=l101 lab=s_b}
 C {lab_pin.sym} 1520 -640 0 1 {name=l102 lab=avdd}
 C {lab_pin.sym} 1520 -610 0 1 {name=l103 lab=outp}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 -640 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -640 0 0 {name=M15 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,7 +156,7 @@ C {lab_pin.sym} 1520 -410 0 1 {name=l112 lab=nand_p}
 C {lab_pin.sym} 1480 -380 0 0 {name=l113 lab=outn}
 C {lab_pin.sym} 1520 -380 0 1 {name=l114 lab=avss}
 C {lab_pin.sym} 1520 -350 0 1 {name=l115 lab=avss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=M18 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -640 0 0 {name=M18 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -162,7 +164,7 @@ C {lab_pin.sym} 1920 -670 0 1 {name=l116 lab=avdd}
 C {lab_pin.sym} 1880 -640 0 0 {name=l117 lab=r_b}
 C {lab_pin.sym} 1920 -640 0 1 {name=l118 lab=avdd}
 C {lab_pin.sym} 1920 -610 0 1 {name=l119 lab=outn}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 -640 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -640 0 0 {name=M19 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
