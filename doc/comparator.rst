@@ -56,7 +56,7 @@ The gain of a resistor-loaded pair is gm/Id times the drop across the load, so i
 Latch
 -----
 
-The clock is inverted inside the cell. The inverted clock drives the PMOS tail switch and the four NMOS reset switches, which hold both internal nodes (``xa``, ``xb``) and both outputs (``oa``, ``ob``) at ``avss`` while ``clk`` is low, so the latch draws only leakage between decisions. The input pair (pfet_01v8, W = 4 um, L = 0.3 um) has 1.2 um2 per device, so its offset is divided by the preamplifier's gain. ``oa`` and ``ob`` each drive one inverter, and the inverters drive the set-reset latch. The inverters keep the load on ``oa`` and ``ob`` equal whatever the set-reset latch holds (see Latch memory).
+The clock is inverted inside the cell. The inverted clock drives the PMOS tail switch and the four NMOS reset switches, which hold both internal nodes (``xa``, ``xb``) and both outputs (``oa``, ``ob``) at ``avss`` while ``clk`` is low, so the latch draws only leakage between decisions. The tail switch (8/0.5 um) and the set-reset latch's pfets (1/0.5 um) have long channels to hold that leakage to a few nA at ff_hot (see Latch leakage in power-down). The input pair (pfet_01v8, W = 4 um, L = 0.3 um) has 1.2 um2 per device, so its offset is divided by the preamplifier's gain. ``oa`` and ``ob`` each drive one inverter, and the inverters drive the set-reset latch. The inverters keep the load on ``oa`` and ``ob`` equal whatever the set-reset latch holds (see Latch memory).
 
 Results
 -------
@@ -119,7 +119,7 @@ All figures come from the schematic, one run per corner with ``signoff sim``. No
    * - resolution at 0.1 mV (ns)
      - ``comparator_offset``
      - 1.4
-     - 3.6
+     - 4.0
      - 0.6
    * - output sign
      - ``comparator_offset``
@@ -133,4 +133,4 @@ The ``preamp`` testbench drives ``vbp`` from ``bias``, centres the input on the 
 
 The ``comparator_offset`` testbench clocks the comparator at 16 MHz through 50 ohm with 1 ns edges, drives it from 1.4 pF on each input (the top plates) through 100 ohm, and loads each output with a ``sky130_fd_sc_hd__buf_2``. The differential input ramps from -10 mV to +10 mV and back in 0.2 mV steps per decision. The offset is the mean of the inputs at which ``outp`` rises and falls, and the hysteresis is their difference. The input is then held at that threshold with 0.1 mV (0.04 LSB) either side, flipping every decision, and the resolution time runs from ``clk`` rising to ``oa`` and ``ob`` standing 80% of ``avdd`` apart, worst over 36 decisions. The testbench runs with a 0.2 ns time step (see Decision time step).
 
-Not yet run: the offset under mismatch (sigma), the crossings outside the three corners, and the current while ``clk`` stays low, which is zero by construction apart from leakage and is left to the converter's power-down testbench.
+Not yet run: the offset under mismatch (sigma), the crossings outside the three corners, and the current while ``clk`` stays low alone, which the converter's power-down testbench counts.
