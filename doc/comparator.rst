@@ -108,24 +108,26 @@ All figures come from the schematic, one run per corner with ``signoff sim``. No
      - 287
    * - systematic offset (mV)
      - ``comparator_offset``
-     - 0.04
+     - -0.25
      - -0.06
-     - 0.04
+     - 0.33
    * - hysteresis (mV)
      - ``comparator_offset``
-     - 0.04
-     - 0.25
-     - 0.04
+     - 0.24
+     - 0.26
+     - -1.33
    * - resolution at 0.1 mV (ns)
      - ``comparator_offset``
-     - 1.4
+     - 1.3
      - 4.0
-     - 0.6
+     - 1.1
    * - output sign
      - ``comparator_offset``
      - right
      - right
      - right
+
+The offset, hysteresis and resolution rows come from runs after the latch's long-channel change. At ff_hot the rising and falling thresholds cross (negative hysteresis), so a decision there leans 0.7 mV toward the previous one, which stays inside the 2.3 mV systematic budget.
 
 At ss_cold the tail's saturation voltage is 0.11 V against 0.28 V across it, from an operating point of the same testbench.
 
