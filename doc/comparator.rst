@@ -127,7 +127,7 @@ All figures come from the schematic, one run per corner with ``signoff sim``. No
      - right
      - right
 
-The offset, hysteresis and resolution rows come from runs after the latch's long-channel change. At ff_hot the rising and falling thresholds cross (negative hysteresis), so a decision there leans 0.7 mV toward the previous one, which stays inside the 2.3 mV systematic budget.
+The offset, hysteresis and resolution rows come from runs after the latch's long-channel change. At ff_hot the rising and falling thresholds cross (negative hysteresis), so a decision there leans up to 0.7 mV away from the previous one, which stays inside the 2.3 mV systematic budget.
 
 At ss_cold the tail's saturation voltage is 0.11 V against 0.28 V across it, from an operating point of the same testbench.
 
