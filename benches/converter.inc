@@ -1,3 +1,6 @@
+* sparse direct solver, a third faster on this deck
+.options klu
+
 * supplies and reference
 vavdd avdd_source 0 {vdd}
 ravdd avdd_source avdd 1
