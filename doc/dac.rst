@@ -30,7 +30,7 @@ The input is sampled on the bottom plates of two arrays of 512 unit capacitors, 
      - 1
      - ``vref``, never switched
 
-While tracking, ``sampler`` connects every bottom-plate node of a side to its input through a CMOS transmission gate, and holds both top plates at ``vcm`` with a short between them. The top-plate switches open first, on the falling edge of ``tsmp``, which sets the sampling instant. The input gates open when ``smp`` falls, and the bottom plates are then driven to the split reset state by ``cdac``. During conversion each node is driven by its own pull-up to ``vref`` (gate ``up_b_*``, active low) and pull-down to ``avss`` (gate ``down_*``, active high).
+While tracking, ``sampler`` connects every bottom-plate node of a side to its input through a CMOS transmission gate, and holds both top plates at ``vcm`` with a short between them. The top-plate switches open first, on the falling edge of ``tsmp``, which sets the sampling instant. The input gates open when ``smp`` falls, and half a clock cycle later the bottom plates are driven to the split reset state by ``cdac``. During conversion each node is driven by its own pull-up to ``vref`` (gate ``up_b_*``, active low) and pull-down to ``avss`` (gate ``down_*``, active high).
 
 The transmission gates are built from unit legs of ``nfet_01v8_lvt`` (W = 2 um, L = 0.5 um) and ``pfet_01v8_lvt`` (W = 4 um, L = 0.35 um). A node gets one leg per 16 unit capacitors, and one leg when it holds fewer, so every node of 16 units or more tracks with the same time constant. The wells are on ``avss`` and ``avdd``. Standard-threshold devices would leave a dead band between about 0.8 V and 1.1 V at ss_cold, which is why lvt devices are used.
 

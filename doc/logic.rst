@@ -36,9 +36,10 @@ A conversion takes 16 clock cycles, numbered from the rising edge that starts tr
 ======== ==================================================================================================
 Cycle    Action
 ======== ==================================================================================================
-0 to 4   track: ``tsmp`` and ``smp`` high, ``smp_b`` low, every DAC driver off
-5        ``tsmp`` falls on the rising edge (the sampling instant), ``smp`` follows one buffer later, the
-         bottom plates are driven to the split state, and D9 is decided while ``clk`` is low
+0 to 4   track: ``tsmp`` and ``smp`` high, ``smp_b`` low, every DAC driver off; ``tsmp`` falls on the
+         falling edge in cycle 4 (the sampling instant) and ``smp`` follows one buffer later
+5        the bottom plates are driven to the split state on the rising edge, and D9 is decided while
+         ``clk`` is low
 6 to 13  bit 8 to bit 1 are switched on the rising edge from the previous decision, then the next is decided
 14       the LSB unit is switched from D1, then D0 is decided
 15       D0 is sampled, ``data`` is loaded and ``valid`` is high
@@ -61,7 +62,7 @@ After a decision D = 1 the low half of the bit on the P side rises to ``vref`` a
 
 Each driver output is a function of the flops ``conv`` and ``awake`` and of one bit of the decision register, which is cleared only in cycle 1, when ``conv`` is already low. Exactly one of these inputs changes on any clock edge, so no driver glitches between states. Two drivers switch on the same edge in a few cases (a high half going from ``vref`` to ``avss`` turns ``up_b`` and ``down`` on the same edge), and their overlap is set only by the port buffers.
 
-Note that the bottom-plate drivers are switched by the edge that lowers ``tsmp``, through buffers of the same size, so they begin to drive the plates about one ``buf_2`` delay before ``smp`` opens the input switches. The top plates are already isolated by then, so the sampled charge is not affected, but the input source briefly sees the drivers.
+``tsmp`` is the track flop gated with ``hold``, a negative-edge flop that is low from the falling edge in cycle 4 to the falling edge in cycle 5. Exactly one of the two changes on any edge, so ``tsmp`` cannot glitch. The half cycle between the sampling instant and the plate reset lets the top-plate switches open fully before any bottom plate moves (see Sampling instant and bottom-plate reset). Tracking lasts 281 ns.
 
 Power-down and wake-up
 ----------------------
