@@ -3,17 +3,11 @@
 
 import pathlib
 
+from cdac import node_units
+
 UNIT_LEG_N = 2.0
 UNIT_LEG_P = 4.0
 UNITS_PER_LEG = 16
-
-
-def node_units(index):
-    if index >= 10:
-        return 2 ** (index - 10)
-    if index >= 2:
-        return 2 ** (index - 2)
-    return 1
 
 
 def legs(index):
