@@ -100,7 +100,7 @@ Co-simulation view
 
 The port buffers and ``inv_1`` stay as kit transistors. ``sar_core`` runs in Icarus under ``d_cosim`` with the kit's functional models and zero delay. The three inputs reach it through ``adc_bridge`` with one threshold at half of ``dvdd`` (``in_low`` equal to ``in_high``) and 10 ps delays. The outputs leave it through ``dac_bridge`` at 0 and ``dvdd`` with 0.1 ns edges, and ``d_cosim`` adds 10 ps. The bridge levels follow the global parameter ``dvdd``, which every deck must define. Each input net also carries the Liberty input capacitance of the co-simulated pins that it drives (72 fF on the clock).
 
-Every port of the co-simulated top is at most 32 bits wide, because ngspice's Icarus interface reads only one 32-bit word of a port (see ``doc/cosim_wide_ports.rst``).
+The co-simulated top has three output ports of exactly 32 bits (``word_0`` to ``word_2``): the flag, the core's outputs in the subcircuit's order and ten zero bits. ngspice's Icarus interface reads one 32-bit word of a port and can hang on a narrower one (see Co-simulation port widths).
 
 The flag ``unknowns`` is armed 1 ns after ``pd`` is first seen high and then latches any x or z on the outputs of ``sar_core``. It comes out of its own bridge as the node ``unknowns`` inside the subcircuit, 0 V while clean and ``dvdd`` once set, so a deck reads it as ``v(x<top>.x<logic>.unknowns)``.
 
