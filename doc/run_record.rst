@@ -148,11 +148,11 @@ Cost of each run
 
 The block decks' figures were taken by the same ``time -v`` wrapper on their first cuts. Moving the converter benches from ngspice's default sparse solver to KLU cut their CPU time by a third with the same codes and figures at tt, and that was the only speed-up tried.
 
-The first whole ``signoff run`` (``-j 4``, 8 cores) took 16 min 12 s of wall time and 3,714 s (62 min) of CPU, 1.74 GB at its peak. Its 16 converter runs were 3 nominal and 9 mismatch ``conversion``, one ``conversion_gates``, one ``pd_current`` and three ``bias_startup``, with the converter decks on KLU. Against the plan's ceiling of 180 CPU-minutes for the whole of CI, these rows now take about 54 CPU-minutes, and the model, logic, flow, drawn DAC and planted faults are not built yet.
+The first whole ``signoff run`` (``-j 4``, 8 cores) took 16 min 12 s of wall time and 3,714 s (62 min) of CPU, 1.74 GB at its peak. Its 16 converter runs were 3 nominal and 9 mismatch ``conversion``, one ``conversion_gates``, one ``pd_current`` and three ``bias_startup``, with the converter decks on KLU. Against the plan's ceiling of 180 CPU-minutes for the whole of CI, these rows now take about 62 CPU-minutes, and the model, logic, flow, drawn DAC and planted faults are not built yet.
 
 The whole of ``.ci/run`` on a clean clone is recorded under CI below.
 
 CI
 --
 
-CI_RESULT
+``bash .ci/run`` on a clean clone of this commit's parent, with an empty HOME, on 8 cores (``signoff run -j 8``), took 13 min 19 s of wall time and 3,695 s (62 min) of CPU, build and tests included. The 43 tests passed, and ``signoff run`` ended ``SIGNOFF OPEN`` with 9 of 21 rows met: ``function_typical`` (1 LSB), ``dc_levels`` (0 LSB), ``dc_levels_mismatch`` (4 LSB at ff_hot, seed 2), ``wake`` (2.04 us), ``power`` (66.2 uW), ``pd_current`` (1.1 nA), ``bias_startup`` (0.50 us), ``cosim_clean`` and ``cosim_clean_pd`` (0). The other 12 rows stand in ``signoff/pending``. On 2 cores the same 62 CPU-minutes would take at least 31 minutes, against the 120 minutes that CI has.
