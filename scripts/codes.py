@@ -71,11 +71,16 @@ def value_at(time, values, when):
     return values[low] + share * (values[high] - values[low])
 
 
+def half_supply(table):
+    return [level / 2 for level in column(table, "v(dvdd)")]
+
+
 def conversions(table):
     """(time valid rose, code) for each valid pulse, data read as valid falls."""
     time = column(table, "time")
-    half = [level / 2 for level in column(table, "v(dvdd)")]
+    half = half_supply(table)
     valid = column(table, "v(valid)")
+    data = [column(table, f"v(data_{bit})") for bit in range(BITS)]
     rises = crossings(time, valid, half, rising=True)
     falls = crossings(time, valid, half, rising=False)
     found = []
@@ -83,19 +88,15 @@ def conversions(table):
         fall = next((when for when in falls if when > rise), None)
         if fall is None:
             break
-        code = 0
-        for bit in range(BITS):
-            level = value_at(time, column(table, f"v(data_{bit})"), fall)
-            if level > value_at(time, half, fall):
-                code |= 1 << bit
+        threshold = value_at(time, half, fall)
+        code = sum(1 << bit for bit, levels in enumerate(data) if value_at(time, levels, fall) > threshold)
         found.append((rise, code))
     return found
 
 
 def release(table):
     time = column(table, "time")
-    half = [level / 2 for level in column(table, "v(dvdd)")]
-    falls = crossings(time, column(table, "v(pd)"), half, rising=False)
+    falls = crossings(time, column(table, "v(pd)"), half_supply(table), rising=False)
     if not falls:
         raise RunError("pd is never released")
     return falls[0]
