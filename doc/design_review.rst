@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was built, and again after the logic's simulation cost was measured. Each fault below was shown with a failing case worked by hand. The fix is in the design, and the last column names the run or test that covers it, or the part that will.
+The plan was read against the specification before any circuit was built, again after the logic's simulation cost was measured, and once more after the first landing, when some of its benches were run again. Each fault below was shown with a failing case, worked by hand or taken from those runs. The fix is in the design, and the last column names the run or test that covers it, or the part that will.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan was read against the specification before any circuit was built, and ag
    * - R2
      - With `vcm` near 0.35 V a top plate falls to about -0.19 V at ff_hot, turning on the NMOS top-plate switches and leaking several LSB.
      - serious
-     - `vcm` held between 0.6 and 0.7 V at every corner; preamplifier pair of pfet_01v8_lvt with its well on the common source.
+     - `vcm` held between 0.6 and 0.7 V at every corner; preamplifier pair of pfet_01v8_lvt with its well on the common source. Replaced by the fix of R16, which keeps every plate at least 0.35 V above `avss`.
      - `conversion` prints `top_min_v` and `tail_vsd_min_v`; `bias_startup` prints `vcm_v`
    * - R3
      - A latch clocked from the pin fires every cycle in power-down, about 5 uA from `avdd`.
@@ -82,3 +82,33 @@ The plan was read against the specification before any circuit was built, and ag
      - minor
      - Buffers marked dont_touch, `DONT_BUFFER_PORTS = 1`, and the flow script checks each port's buf_2.
      - `flow` (not built yet)
+   * - R15
+     - At a 1 ns maximum step the gate view read every level 1 LSB off, because each level has one decision on a 0.5 LSB residue and the first nanosecond of regeneration carries about 1 mV of numerical error.
+     - serious
+     - The converter decks bound the step in the few nanoseconds after each latch clock edge of the decision cycles, and read the same codes as a run at half that step.
+     - `function_typical` at 0 LSB; `conversion` and `conversion_gates` at tt at two steps, in the run record
+   * - R16
+     - The offset budget left out the attenuation of the pfet_01v8_lvt pair's own gate capacitance: 2.4 mV of sigma at the comparator, about 2.8 mV at the converter input, and `dc_levels_mismatch` at exactly 4 LSB at ff_hot.
+     - serious
+     - nfet_01v8 preamplifier pair with poly loads to `avdd`, an NMOS-input StrongARM, `vcm` at 0.9 to 1.0 V, and a target of 1.5 mV sigma at the converter input at every corner.
+     - 30-sample offset record at each corner in the Comparator page; `dc_levels_mismatch` with 1 LSB of margin
+   * - R17
+     - Units of one group sharing a met3 plate put the top-plate strap over gaps of the group's own net, so the mid-scale code gains about 2 fF, 0.74 LSB at tt and 0.98 LSB at ff_hot before any mismatch.
+     - serious
+     - Every active unit on its own met3 plate with the same tap and strap, at one pitch of about 2.5 um.
+     - DAC deck's step per bit on the extracted netlist at every corner (row of `signoff/cdac.toml`); `linearity` (not built yet)
+   * - R18
+     - Top plates float in power-down and start the first track about 0.45 V below `avss` at ss_cold, and a `top_min_v` taken from the release would start at its own limit.
+     - moderate
+     - Top plates held at `avss` in power-down; `top_min_v` taken from the first sampling instant after release.
+     - `conversion` at ss_cold (`top_min_v`); `pd_current` at ff_hot
+   * - R19
+     - The kit's Magic MIM generator raises a 1.0 um request to 2.0 um with only a message, so the units would be about 9 fF and LVS would fail on w and l.
+     - moderate
+     - The layout script draws 1.0 um units itself and stops if any extracted unit is not 1.0 um square.
+     - LVS of `cdac`
+   * - R20
+     - A bias fault that voids `bias_startup` through a failed measure is a crash and no catch, and one moved unit of a bit-8 half is under LVS's 1% tolerance.
+     - minor
+     - `settle_us` prints the window's length when the bias never settles; the layout fault moves a bit-7 unit (1.6%).
+     - the planted faults' own runs in `signoff run`

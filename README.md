@@ -14,6 +14,25 @@ sar_adc is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 (sky130A) 
   pd ────────────────────────────────────────────── clk, pd
 ```
 
+## Results
+
+Every figure below comes from the schematic netlists (no layout is extracted yet), from the runs listed in the Run record in `doc/`: the first whole `signoff run` of `signoff/sar_adc.toml`, and a `signoff sim` of `conversion_gates` at tt. The model, the drawn DAC and the logic's flow are not built yet, so their rows stand open in `signoff/pending`.
+
+| Row | Figure | Worst | Limit | Source |
+|---|---|---|---|---|
+| `function_typical` | `conversion_gates.error_lsb`, tt | 1 LSB | 2 LSB | schematic, logic as transistors |
+| `dc_levels` | `conversion.error_lsb`, tt, ss_cold, ff_hot | 0 LSB | 2 LSB | schematic, logic co-simulated |
+| `dc_levels_mismatch` | `conversion.error_lsb`, 3 seeds a corner | 4 LSB (ff_hot, seed 2) | 4 LSB | schematic, logic co-simulated |
+| `wake` | `conversion.wake_us` | 2.04 us | 3 us | schematic, logic co-simulated |
+| `power` | `conversion_gates.power_uw`, tt | 66.2 uW | 180 uW | schematic, logic as transistors |
+| `pd_current` | `pd_current.ipd_na`, ff_hot | 1.1 nA | 200 nA (stretch 50 nA) | schematic, logic co-simulated |
+| `bias_startup` | `bias_startup.settle_us` | 0.50 us | 1.0 us | schematic |
+| `cosim_clean`, `cosim_clean_pd` | `cosim_unknowns` | 0 | 0 | schematic, logic co-simulated |
+| `sndr`, `enob`, `dnl`, `missing_codes`, `model_agreement` | | not built | | model |
+| `logic_bench`, `reset_unknowns`, slacks, `route_violations` | | not built | | logic bench and flow |
+
+The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions.
+
 ## Blocks
 
 | Block | Cell | Source |
@@ -42,25 +61,6 @@ Each block has its own page in `doc/` (Sampler and capacitor DAC, Comparator, Bi
 | `data_9` .. `data_0` | out | offset-binary code, valid on the rising edge after `valid` |
 | `valid` | out | one-cycle pulse per conversion |
 
-## Results
-
-Every figure below comes from the schematic netlists (no layout is extracted yet), from the runs listed in the Run record in `doc/`: the first whole `signoff run` of `signoff/sar_adc.toml`, and a `signoff sim` of `conversion_gates` at tt. The model, the drawn DAC and the logic's flow are not built yet, so their rows stand open in `signoff/pending`.
-
-| Row | Figure | Worst | Limit | Source |
-|---|---|---|---|---|
-| `function_typical` | `conversion_gates.error_lsb`, tt | 1 LSB | 2 LSB | schematic, logic as transistors |
-| `dc_levels` | `conversion.error_lsb`, tt, ss_cold, ff_hot | 0 LSB | 2 LSB | schematic, logic co-simulated |
-| `dc_levels_mismatch` | `conversion.error_lsb`, 3 seeds a corner | 4 LSB (ff_hot, seed 2) | 4 LSB | schematic, logic co-simulated |
-| `wake` | `conversion.wake_us` | 2.04 us | 3 us | schematic, logic co-simulated |
-| `power` | `conversion_gates.power_uw`, tt | 66.2 uW | 180 uW | schematic, logic as transistors |
-| `pd_current` | `pd_current.ipd_na`, ff_hot | 1.1 nA | 200 nA (stretch 50 nA) | schematic, logic co-simulated |
-| `bias_startup` | `bias_startup.settle_us` | 0.50 us | 1.0 us | schematic |
-| `cosim_clean`, `cosim_clean_pd` | `cosim_unknowns` | 0 | 0 | schematic, logic co-simulated |
-| `sndr`, `enob`, `dnl`, `missing_codes`, `model_agreement` | | not built | | model |
-| `logic_bench`, `reset_unknowns`, slacks, `route_violations` | | not built | | logic bench and flow |
-
-The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions.
-
 ## Sizing
 
 `model/sizing.py` implements C_s = 12 kT 2^(2N) / V_FS^2, P_s = 12 kT fs 2^(2N), ENOB = (SNDR - 1.76) / 6.02 and FoM = P / (fs 2^ENOB). `python3 -m model.sizing` prints the DAC's numbers (model, not simulated): 22.8 fF per side from kT/C at 105 C, a factor of 17 from matching and 3.5 from the minimum MIM, 2.64 fF per unit and 1.354 pF per side, a 297 ohm bound on the even part of the sampler's on-resistance, and about 2.9 pJ of reference energy per conversion.
@@ -73,7 +73,7 @@ The project needs the `signoff` command, ngspice 45 with `d_cosim` and its Icaru
 
 | Command | What it does |
 |---|---|
-| `make all` | netlists the schematics, types out the DAC, synthesises the logic and builds both of its views |
+| `make convert` | the main job: builds everything, then converts the eight levels from power-down at the typical corner (`signoff sim signoff/sar_adc.toml conversion --corner tt --samples 0`) |
 | `make test` | builds, then runs the project's own tests (`python3 -m pytest -q tests`) |
-| `signoff sim signoff/sar_adc.toml conversion --corner tt --samples 0` | the main job: eight levels converted from power-down at the typical corner, after `make all` |
+| `make all` | netlists the schematics, types out the DAC, synthesises the logic and builds both of its views |
 | `bash .ci/run` | builds everything, runs the tests and `signoff run` on each configuration, and prints `signoff/pending` |
