@@ -4,6 +4,7 @@ sar_adc conversion of eight levels, logic co-simulated
 .include $ROOT/cells/sar_adc.spice
 .include $ROOT/build/logic/sar_logic_cosim.spice
 .include $ROOT/benches/levels.inc
+.include $ROOT/benches/decision_steps.inc
 
 .control
 save v(dvdd) v(avdd) v(pd) v(valid) v(data_9) v(data_8) v(data_7) v(data_6) v(data_5)
