@@ -1,8 +1,12 @@
-* eight levels at the centres of codes 42 149 259 426 597 764 874 981
-.param vdd=1.8 dvdd=1.8 vref=1.2
+* eight levels at the centres of codes 42 149 259 426 597 764 874 981, or with fullscale=1
+* the centres of codes 4 and 1019 in turn, 0.991 of full scale
+.param vdd=1.8 dvdd=1.8 vref=1.2 fullscale=0
 .param lsb={2*vref/1024} common={vref/2}
-.param d1={(42.5-512)*lsb} d2={(149.5-512)*lsb} d3={(259.5-512)*lsb} d4={(426.5-512)*lsb}
-.param d5={(597.5-512)*lsb} d6={(764.5-512)*lsb} d7={(874.5-512)*lsb} d8={(981.5-512)*lsb}
+.param fullscale_low={(4.5-512)*lsb} fullscale_high={(1019.5-512)*lsb}
+.param d1={fullscale ? fullscale_low : (42.5-512)*lsb} d2={fullscale ? fullscale_high : (149.5-512)*lsb}
+.param d3={fullscale ? fullscale_low : (259.5-512)*lsb} d4={fullscale ? fullscale_high : (426.5-512)*lsb}
+.param d5={fullscale ? fullscale_low : (597.5-512)*lsb} d6={fullscale ? fullscale_high : (764.5-512)*lsb}
+.param d7={fullscale ? fullscale_low : (874.5-512)*lsb} d8={fullscale ? fullscale_high : (981.5-512)*lsb}
 
 * pd released at 100 ns
 vpd pd_source 0 pwl(0 {dvdd} 100n {dvdd} 101n 0)
