@@ -10,7 +10,7 @@ sar_adc conversion of eight levels, logic co-simulated
 save v(dvdd) v(avdd) v(pd) v(valid) v(data_9) v(data_8) v(data_7) v(data_6) v(data_5)
 + v(data_4) v(data_3) v(data_2) v(data_1) v(data_0)
 + v(xadc.topp) v(xadc.topn) v(xadc.xlogic.unknowns) v(xadc.xcomparator.xpreamp.tail)
-tran 1n 9.4u
+tran 1n 9.4u 0 2n
 
 * plain figures, from the first sampling instant on
 meas tran topp_min_v min v(xadc.topp) from=1.5u to=9.4u
