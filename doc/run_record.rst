@@ -156,3 +156,170 @@ CI
 --
 
 ``bash .ci/run`` on a clean clone of this commit's parent, with an empty HOME, on 8 cores (``signoff run -j 8``), took 13 min 19 s of wall time and 3,695 s (62 min) of CPU, build and tests included. The 43 tests passed, and ``signoff run`` ended ``SIGNOFF OPEN`` with 9 of 21 rows met: ``function_typical`` (1 LSB), ``dc_levels`` (0 LSB), ``dc_levels_mismatch`` (4 LSB at ff_hot, seed 2), ``wake`` (2.04 us), ``power`` (66.2 uW), ``pd_current`` (1.1 nA), ``bias_startup`` (0.50 us), ``cosim_clean`` and ``cosim_clean_pd`` (0). The other 12 rows stand in ``signoff/pending``. On 2 cores the same 62 CPU-minutes would take at least 31 minutes, against the 120 minutes that CI has.
+
+Decision time step
+------------------
+
+Both converter decks bound the time step while the comparator decides. A PWL source on a node of its own (``benches/decision_steps.inc``, typed out by ``scripts/decision_steps.py`` from the clock and the ``pd`` release in the testbench) puts a breakpoint every 0.4 ns for 8 ns from the start of the falling clock edge in every decision cycle (cycles 5 to 14), 80 windows over the eight conversions. ngspice starts the step after each breakpoint at a tenth of the spacing, so the steps inside a window stay at about half of the spacing or less (0.21 ns at most in the hand run at ss_cold below). Outside the windows the decks print every 1 ns with a 2 ns maximum step (``tran 1n 9.4u 0 2n``). The window positions follow from the sequencer, whose first track starts on the 18th rising clock edge after the release of ``pd``.
+
+The check runs the same decks at half of every step (``make time_step``: breakpoints every 0.2 ns, ``tran 0.5n 9.4u 0 1n``), saves ``latch_clk`` and ``cmp``, and compares them with the windows. All runs below are nominal (no mismatch samples) at tt on the schematic netlists, under ``/usr/bin/time -v``, with the commands ``signoff sim signoff/sar_adc.toml BENCH --corner tt --samples 0`` and ``signoff sim tb/time_step.toml BENCH_half --corner tt --samples 0 -j 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Step in windows, elsewhere
+     - Codes
+     - ``error_lsb``
+     - CPU time
+     - Peak memory
+   * - ``conversion``
+     - 0.21 ns, 2 ns
+     - 42, 149, 259, 426, 597, 764, 874, 981
+     - 0
+     - 204 s
+     - 531 MB
+   * - ``conversion_half``
+     - 0.11 ns, 1 ns
+     - 42, 149, 259, 426, 597, 764, 874, 981
+     - 0
+     - 249 s
+     - 535 MB
+   * - ``conversion_gates``
+     - 0.21 ns, 2 ns
+     - 42, 149, 259, 426, 597, 764, 874, 981
+     - 0
+     - 792 s
+     - 1.74 GB
+   * - ``conversion_gates_half``
+     - 0.11 ns, 1 ns
+     - 42, 149, 259, 426, 597, 764, 874, 981
+     - 0
+     - 1,050 s
+     - 1.74 GB
+
+``function_typical`` (``conversion_gates.error_lsb``) reads 0 LSB, and ``conversion_gates.power_uw`` reads 66.9 uW at the bounded step and 66.6 uW at half of it. The half-step runs also print the latch clock against the windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``conversion_half``
+     - ``conversion_gates_half``
+   * - latch clock pulses, inside a window
+     - 80, 80
+     - 80, 80
+   * - windows without a pulse
+     - 0
+     - 0
+   * - latest rise of the latch clock, from the window start
+     - 1.21 ns
+     - 1.23 ns
+   * - latest ``cmp`` transition, from the window start
+     - 2.64 ns
+     - 2.66 ns
+   * - ``cmp`` transitions outside the windows
+     - 0
+     - 0
+   * - largest step inside the windows
+     - 0.107 ns
+     - 0.107 ns
+
+The windows were first 5 ns long, with breakpoints every 0.2 ns. A hand run of the ``conversion`` deck at ss_cold with those windows and ``latch_clk`` and ``cmp`` saved showed the latch clock rising 1.50 ns into each window, and D1 and D0 of every conversion reaching ``cmp`` up to 5.10 ns after the window start, so six transitions fell outside. A second hand run with the committed windows put every transition inside (the latest at 5.08 ns), read all eight levels exactly, had no step above 0.21 ns inside the windows, and took 200 s.
+
+The same decks at the other corners, with the same command:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Codes
+     - CPU time
+   * - ``conversion``
+     - ss_cold
+     - 42, 149, 259, 426, 597, 764, 874, 981
+     - 218 s
+   * - ``conversion``
+     - ff_hot
+     - 42, 149, 259, 426, 597, 764, 874, 981
+     - 213 s
+
+Each run stays inside its share in the plan (Budgets), about 3.5 CPU-minutes for ``conversion`` and 21 for ``conversion_gates``. The bench ``minutes`` in ``signoff/sar_adc.toml`` are 8 for ``conversion`` and 30 for ``conversion_gates``, about twice these times and equal to the bounds of R11 in the Design review. The first windowed deck took 180 s under ``signoff sim`` and 228 s in a hand run with three more saved nodes, both at tt while other jobs shared the machine, so differences of a few percent between the rows above mean little. Against the 3,695 CPU-seconds of the CI run above, the twelve ``conversion`` runs (204 to 218 s against 188 to 210 s before) and ``conversion_gates`` (792 s against 769 s) add about 3 CPU-minutes, to about 65. That sum is an estimate from the runs listed here, because CI was not run whole again.
+
+Runs outside CI
+---------------
+
+Three make targets run configurations kept outside ``signoff/``, so that ``signoff run`` never judges them. Each configuration includes ``signoff/sar_adc.toml``. The targets run one simulation at a time (``CROSSING_JOBS=2`` runs two crossings at once) and leave their logs under ``build/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Configuration
+     - Runs
+   * - ``make time_step``
+     - ``tb/time_step.toml``
+     - ``conversion_half`` and ``conversion_gates_half`` at tt, as above
+   * - ``make crossings``
+     - ``tb/crossings.toml``
+     - ``sampler_ron``, ``preamp``, ``comparator_offset``, ``dac_nodes`` and ``bias_startup`` at ss_hot, ff_cold, ff_hot_low, ss_cold_rc_low and ff_hot_rc_high, ``logic_cosim`` at the first three, and ``sampler_ron``, ``dac_nodes`` and ``logic_cosim`` at ss_cold_dvdd_low and ss_cold_dvdd_high
+   * - ``make fullscale``
+     - ``tb/crossings.toml``
+     - ``conversion_fullscale`` at ff_hot with ``fullscale=1``, eight conversions alternating between the centres of codes 4 and 1019
+
+The crossings are the ones that the specification's ranges allow and CI leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - ``avdd``
+     - ``dvdd``
+     - Temperature
+     - Passives
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 1.62 V
+     - 105 C
+     - high R, high C
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - 1.98 V
+     - -40 C
+     - low R, low C
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 1.62 V
+     - 105 C
+     - low R, low C
+   * - ss_cold_rc_low
+     - ss
+     - 1.62 V
+     - 1.62 V
+     - -40 C
+     - low R, low C
+   * - ff_hot_rc_high
+     - ff
+     - 1.98 V
+     - 1.98 V
+     - 105 C
+     - high R, high C
+   * - ss_cold_dvdd_low
+     - ss
+     - 1.67 V
+     - 1.62 V
+     - -40 C
+     - high R, high C
+   * - ss_cold_dvdd_high
+     - ss
+     - 1.62 V
+     - 1.67 V
+     - -40 C
+     - high R, high C
+
+``logic_cosim`` has ``dvdd`` alone, so its crossings carry rows of their own in ``tb/crossings.toml`` (the first code 585, four ``valid`` pulses, no unknowns). The crossings and the full-scale run have been run once on the present comparator to show that the targets work, and their figures will be recorded once the comparator and bias of the second landing are in.
