@@ -245,7 +245,11 @@ The same decks at the other corners, with the same command:
      - 42, 149, 259, 426, 597, 764, 874, 981
      - 213 s
 
-Each run stays inside its share in the plan (Budgets), about 3.5 CPU-minutes for ``conversion`` and 21 for ``conversion_gates``. The bench ``minutes`` in ``signoff/sar_adc.toml`` are 8 for ``conversion`` and 30 for ``conversion_gates``, about twice these times and equal to the bounds of R11 in the Design review. The first windowed deck took 180 s under ``signoff sim`` and 228 s in a hand run with three more saved nodes, both at tt while other jobs shared the machine, so differences of a few percent between the rows above mean little. Against the 3,695 CPU-seconds of the CI run above, the twelve ``conversion`` runs (204 to 218 s against 188 to 210 s before) and ``conversion_gates`` (792 s against 769 s) add about 3 CPU-minutes, to about 65. That sum is an estimate from the runs listed here, because CI was not run whole again.
+Each run stays inside its share in the plan (Budgets), about 3.5 CPU-minutes for ``conversion`` and 21 for ``conversion_gates``. The bench ``minutes`` in ``signoff/sar_adc.toml`` are 8 for ``conversion`` and 30 for ``conversion_gates``, about twice these times and equal to the bounds of R11 in the Design review. The first windowed deck took 180 s under ``signoff sim`` and 228 s in a hand run with three more saved nodes, both at tt while other jobs shared the machine, so differences of a few percent between the rows above mean little.
+
+``bash .ci/run`` on a clean clone of the commit that first added this section, with an empty HOME and ``SIGNOFF_JOBS=2``, took 26 min 47 s of wall time and 3,195 s (53 min) of CPU, build and tests included, against 3,695 s for the CI run above. The 59 tests passed, and ``signoff run`` ended ``SIGNOFF OPEN`` with the same 9 of 21 rows met: ``function_typical`` 0 LSB, ``dc_levels`` 0 LSB, ``dc_levels_mismatch`` 4 LSB (ff_hot, seed 2), ``wake`` 2.04 us, ``power`` 66.9 uW, ``pd_current`` 1.1 nA, ``bias_startup`` 0.50 us, ``cosim_clean`` and ``cosim_clean_pd`` 0. The mismatch errors were 1, 2, 2 at tt and at ss_cold and 2, 4, 3 at ff_hot, where seed 3 moved from 2 to 3 LSB against the 1 ns step.
+
+The three mismatch samples at ff_hot were also run at half of every step (``signoff sim tb/time_step.toml conversion_half --corner ff_hot --samples 3 -j 2``, 887 s of CPU for the three). Seeds 1 and 2 read the same eight codes at both steps. Seed 3 read 39, 148, 258, 423, 596, 761, 871 and 980 at half the step against 39, 146, 256, 423, 594, 762, 871 and 978, so five of its codes moved by one or two, while its worst error stayed at 3 LSB. Under mismatch the offset moves the residues, so some decisions fall within a fraction of an LSB of the threshold, where a smaller step can still change them. The figure that the row judges was the same at both steps.
 
 Runs outside CI
 ---------------
