@@ -8,19 +8,30 @@ sar_adc conversion of eight levels, logic co-simulated
 .control
 save v(dvdd) v(avdd) v(pd) v(valid) v(data_9) v(data_8) v(data_7) v(data_6) v(data_5)
 + v(data_4) v(data_3) v(data_2) v(data_1) v(data_0)
-+ v(xadc.topp) v(xadc.topn) v(xadc.xlogic.unknowns) v(xadc.xcomparator.xpreamp.tail)
++ v(xadc.topp) v(xadc.topn) v(xadc.tsmp) v(xadc.xlogic.unknowns) v(xadc.xcomparator.xpreamp.tail)
 tran 1n 9.4u
 
-* plain figures, from the first sampling instant on
-meas tran topp_min_v min v(xadc.topp) from=1.5u to=9.4u
-meas tran topn_min_v min v(xadc.topn) from=1.5u to=9.4u
+* plain figures: the lowest plate and the tail's headroom from the first sampling instant after the
+* release, when the plates first hold a sample, and the highest plate from the release on
+meas tran pd_supply avg v(dvdd) from=0 to=50n
+let pd_half = pd_supply / 2
+meas tran released when v(pd) = $&pd_half fall=1
+meas tran sampled when v(xadc.tsmp) = $&pd_half fall=1 td=$&released
+meas tran topp_min_v min v(xadc.topp) from=$&sampled to=9.4u
+meas tran topn_min_v min v(xadc.topn) from=$&sampled to=9.4u
+meas tran topp_max_v max v(xadc.topp) from=$&released to=9.4u
+meas tran topn_max_v max v(xadc.topn) from=$&released to=9.4u
 let top_min_v = topp_min_v
 if topn_min_v < topp_min_v
   let top_min_v = topn_min_v
 end
-print top_min_v
-let tail_vsd = v(avdd) - v(xadc.xcomparator.xpreamp.tail)
-meas tran tail_vsd_min_v min tail_vsd from=1.5u to=9.4u
+let top_max_v = topp_max_v
+if topn_max_v > topp_max_v
+  let top_max_v = topn_max_v
+end
+let first_sample_us = sampled * 1e6
+print first_sample_us top_min_v top_max_v
+meas tran tail_vds_min_v min v(xadc.xcomparator.xpreamp.tail) from=$&sampled to=9.4u
 
 * unknowns latched by the co-simulation
 meas tran unknowns_v max v(xadc.xlogic.unknowns) from=200n to=9.4u

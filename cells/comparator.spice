@@ -1,7 +1,7 @@
 * comparator: preamplifier ahead of the StrongARM latch
 
-.subckt comparator inp inn clk vbp outp outn avdd avss
-xpreamp inp inn mid_p mid_n vbp avdd avss preamp
+.subckt comparator inp inn clk vbn outp outn avdd avss
+xpreamp inp inn mid_p mid_n vbn avdd avss preamp
 xlatch mid_p mid_n clk outp outn avdd avss latch
 
 * wire loads, preamplifier to latch and latch to the logic's port buffer

@@ -3,7 +3,7 @@
 .subckt sar_adc vinp vinn vref avdd avss dvdd dvss clk pd
 + data_9 data_8 data_7 data_6 data_5 data_4 data_3 data_2 data_1 data_0 valid
 
-xbias pd vbp vcm avdd avss bias
+xbias pd vref vbn vcm avdd avss bias
 
 xsampler vinp vinn vcm topp topn smp smp_b tsmp
 + botp_17 botp_16 botp_15 botp_14 botp_13 botp_12 botp_11 botp_10 botp_9
@@ -27,7 +27,7 @@ xdac topp topn vref avdd avss
 + down_n_8 down_n_7 down_n_6 down_n_5 down_n_4 down_n_3 down_n_2 down_n_1 down_n_0 cdac
 
 * topn on the positive input, so cmp high means a positive residue
-xcomparator topn topp latch_clk vbp cmp cmp_b avdd avss comparator
+xcomparator topn topp latch_clk vbn cmp cmp_b avdd avss comparator
 
 xlogic clk pd cmp
 + data_9 data_8 data_7 data_6 data_5 data_4 data_3 data_2 data_1 data_0 valid
@@ -44,7 +44,7 @@ xlogic clk pd cmp
 
 * wire loads, estimated from a 150 um x 120 um floorplan
 cwire_vcm vcm avss 30f
-cwire_vbp vbp avss 10f
+cwire_vbn vbn avss 10f
 cwire_cmp cmp dvss 8f
 cwire_latch_clk latch_clk dvss 15f
 cwire_tsmp tsmp dvss 40f

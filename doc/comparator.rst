@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The comparator (``comparator``) is a resistively loaded preamplifier (``preamp``) ahead of a PMOS-input StrongARM latch (``latch``). The preamplifier takes the two top plates of the DAC at ``vcm`` (0.6 to 0.7 V), gives a gain of about 7, and shifts the signal down to an output common mode of 0.45 to 0.7 V, where the PMOS input pair of the latch has full gate drive. The latch evaluates while ``clk`` is high and resets while it is low. A NAND set-reset latch behind it holds the decision through reset, so the logic can sample it on the next rising edge of its own clock. The cell is hand-written SPICE that joins the two leaf schematics and adds estimated wire loads (5 fF on each preamplifier output, 3 fF on each comparator output).
+The comparator (``comparator``) is a resistively loaded preamplifier (``preamp``) ahead of an NMOS-input StrongARM latch (``latch``). The preamplifier takes the two top plates of the DAC at ``vcm`` (0.95 to 0.96 V), gives a gain of about 11, and lifts the signal to an output common mode of 1.1 to 1.3 V, where the NMOS input pair of the latch has its gate drive. The latch evaluates while ``clk`` is high and precharges while it is low. Inverters and a NOR set-reset latch behind it hold the decision through the precharge, so the logic can sample it on the next rising edge of its own clock. The cell is hand-written SPICE that joins the two leaf schematics and adds estimated wire loads (5 fF on each preamplifier output, 3 fF on each comparator output).
 
 ``outp`` is driven to ``avdd`` when ``inp`` is above ``inn``. In the converter ``inp`` is ``topn`` and ``inn`` is ``topp``.
 
@@ -19,10 +19,10 @@ Ports
      - differential input at ``vcm``
    * - ``clk``
      - in
-     - latch clock, high to evaluate, low to reset
-   * - ``vbp``
+     - latch clock, high to evaluate, low to precharge
+   * - ``vbn``
      - in
-     - gate of the preamplifier tail, from ``bias``; at ``avdd`` the preamplifier is off
+     - gate of the preamplifier's NMOS tail, from ``bias``; at ``avss`` the preamplifier is off
    * - ``outp``, ``outn``
      - out
      - decision at ``avdd`` and ``avss`` levels, held while ``clk`` is low; each drives one ``sky130_fd_sc_hd__buf_2`` input
@@ -30,7 +30,7 @@ Ports
      - supply
      - analog supply
 
-The leaf cells keep the same names. ``preamp`` has the ports ``inp inn outp outn vbp avdd avss`` and ``latch`` has ``inp inn clk outp outn avdd avss``.
+The leaf cells keep the same names. ``preamp`` has the ports ``inp inn outp outn vbn avdd avss`` and ``latch`` has ``inp inn clk outp outn avdd avss``.
 
 Preamplifier
 ------------
@@ -41,27 +41,61 @@ Preamplifier
    * - Device
      - Size
      - Reason
-   * - tail, pfet_01v8
-     - W = 36 um (9 fingers), L = 2 um
-     - nine units of the bias mirror, about 12 uA at tt; long channel for output resistance
-   * - input pair, pfet_01v8_lvt
-     - W = 40 um (8 fingers), L = 1 um
-     - well on the common source (``tail``) so the tail keeps 0.28 V of drain-source voltage at ss_cold with a 0.67 V input; near weak inversion for gm/Id; 40 um2 for matching
+   * - input pair, nfet_01v8
+     - W = 30 um (6 fingers), L = 2 um
+     - 3.36 mV um of threshold mismatch gives 0.61 mV of sigma for the pair at 60 um2 a device; a larger pair loads the top plates and attenuates the DAC steps as much as it gains in matching
+   * - tail, nfet_01v8
+     - W = 9 um (9 fingers), L = 4 um
+     - nine units of the bias diode, about 12 uA at tt; keeps 0.26 V across it at ss_cold with the inputs at ``vcm``
    * - loads, res_high_po
-     - W = 0.35 um, L = 90 um (about 83 kohm)
-     - 6 uA per side puts the output common mode near 0.55 V at tt
+     - W = 0.5 um, L = 145 um (about 100 kohm)
+     - 6 uA a side puts the outputs 0.58 V below ``avdd`` at tt; 72 um2 a resistor holds their share of the offset to about 0.1 mV
 
-The gain of a resistor-loaded pair is gm/Id times the drop across the load, so it is bounded by the output common mode that the latch accepts. The lvt pair reaches a gm/Id of about 15 here, which gives 15 to 17 dB.
+The gain of a resistor-loaded pair is gm/Id times the drop across the load, so it is bounded by the output common mode that the latch accepts. The lowest common mode, 0.90 V, comes at the crossing of ss, 105 C and 1.62 V, where the latch still resolves 1 mV in 4.0 ns (hand run of the latch alone, not kept).
+
+The pair's gate capacitance is part of the top plate. Its charge changes with the differential input, because a pair driven far from balance turns one device off, so the top-plate attenuation is 0.85 at the first decision of a full-scale input and 0.76 near the threshold (hand run of the conversion deck at tt, not kept). The decisions near the threshold are the ones that set the code, and the charge that the pair takes returns when the input does, so the nonlinear capacitance moves no code.
 
 Latch
 -----
 
-The clock is inverted inside the cell. The inverted clock drives the PMOS tail switch and the four NMOS reset switches, which hold both internal nodes (``xa``, ``xb``) and both outputs (``oa``, ``ob``) at ``avss`` while ``clk`` is low, so the latch draws only leakage between decisions. The tail switch (8/0.5 um) and the set-reset latch's pfets (1/0.5 um) have long channels to hold that leakage to a few nA at ff_hot (see Latch leakage in power-down). The input pair (pfet_01v8, W = 4 um, L = 0.3 um) has 1.2 um2 per device, so its offset is divided by the preamplifier's gain. ``oa`` and ``ob`` each drive one inverter, and the inverters drive the set-reset latch. The inverters keep the load on ``oa`` and ``ob`` equal whatever the set-reset latch holds (see Latch memory).
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - input pair, nfet_01v8
+     - W = 8 um (2 fingers), L = 1 um
+     - 8 um2 each; with the cross-coupled nfets at 1.2 um2, the latch alone has a sigma near 2.5 mV, a quarter of a millivolt after the preamplifier's gain
+   * - cross-coupled nfets
+     - W = 4 um, L = 0.3 um
+     - larger than minimum for their share of the offset
+   * - cross-coupled pfets
+     - W = 2 um, L = 0.15 um
+     - longer pfets raised the offset: with a smaller input pair, 4/0.5 um pfets took the latch's sigma from 4.7 mV to 7.1 mV (20 samples, hand runs of the latch alone)
+   * - precharge pfets
+     - W = 1 um, L = 0.15 um
+     - on ``oa``, ``ob`` and the pair's drains
+   * - tail, nfet_01v8
+     - W = 4 um (2 fingers), L = 0.5 um
+     - long to cut its leakage in power-down
+   * - inverters and NOR latch pfets
+     - L = 0.5 um
+     - an off minimum-length pfet leaks about 0.1 uA at ff_hot (see Latch leakage in power-down)
+
+``clk`` drives the tail and the four precharge pfets directly, so the cell needs no clock inverter. While ``clk`` is low every internal node is at ``avdd`` and the tail is off, so the latch draws only leakage between decisions and in power-down. ``oa`` falls when ``inp`` is above ``inn``. ``oa`` and ``ob`` each drive one inverter, and the inverters set and reset the NOR latch, so the load on ``oa`` and ``ob`` is the same whatever the latch holds (see Latch memory).
+
+Offset
+------
+
+Offsets are counted at the converter input. The ``comparator_offset`` testbench tracks a differential input on every bottom plate of the real ``cdac`` and ``sampler`` cells, opens the top-plate switches from a kit buffer, returns the bottom plates to the common mode as the reset to mid-scale does, and lets the comparator make its first decision. The input at which that decision changes is found by bisection over +/- 8 mV to 0.016 mV, each step a fresh run, so the figure carries the DAC's top-plate attenuation at the corner, the preamplifier's own input capacitance and the charge of the top-plate switches. A second ``latch`` in the same runs, driven through 100 kohm at the preamplifier's output common mode, gives the latch's own offset. The testbench keeps 0.2 ns time points through each decision (see Decision time step).
+
+The mismatch record of the offset is not run yet.
 
 Results
 -------
 
-All figures come from the schematic, one run per corner with ``signoff sim``. Noise is an estimate from ``.noise`` of the preamplifier with the latch in reset as its load: the output noise integrated from 1 kHz to 100 GHz, divided by the low-frequency gain. The latch's own noise is not included.
+All figures come from the schematic, one run per corner with ``signoff sim signoff/sar_adc.toml BENCH --corner tt,ss_cold,ff_hot``. Noise is an estimate from ``.noise`` of the preamplifier with the latch in precharge as its load: the output noise integrated from 1 kHz to 100 GHz, divided by the low-frequency gain. The latch's own noise is not included. The same figure divided by the top-plate attenuation is the noise at the converter input, against the plan's 0.6 mV rms.
 
 .. list-table::
    :header-rows: 1
@@ -73,66 +107,67 @@ All figures come from the schematic, one run per corner with ``signoff sim``. No
      - ff_hot
    * - tail current (uA)
      - ``preamp``
-     - 12.1
-     - 9.2
-     - 16.6
-   * - tail source-drain voltage (V)
+     - 11.9
+     - 9.3
+     - 15.8
+   * - tail drain-source voltage (V)
      - ``preamp``
-     - 0.67
-     - 0.28
-     - 1.05
+     - 0.30
+     - 0.26
+     - 0.34
    * - output common mode (V)
      - ``preamp``
-     - 0.55
-     - 0.44
-     - 0.69
+     - 1.22
+     - 1.13
+     - 1.28
    * - gain (dB)
      - ``preamp``
-     - 17.0
-     - 17.0
-     - 14.9
+     - 21.2
+     - 21.4
+     - 21.0
    * - bandwidth (MHz)
      - ``preamp``
-     - 100
-     - 93
-     - 132
-   * - settling to 0.1% (ns)
+     - 47.4
+     - 41.5
+     - 53.3
+   * - settling to 0.1% (ns), against 31 ns
      - ``preamp``
-     - 11.0
-     - 11.8
-     - 8.3
-   * - input-referred noise (uV rms, estimate from .noise)
+     - 23.2
+     - 26.5
+     - 20.6
+   * - input capacitance per side, differential drive (fF)
      - ``preamp``
-     - 225
-     - 185
-     - 287
-   * - systematic offset (mV)
+     - 385
+     - 393
+     - 383
+   * - input-referred noise at the comparator (uV rms, estimate from .noise)
+     - ``preamp``
+     - 194
+     - 156
+     - 231
+   * - top-plate attenuation near the threshold
      - ``comparator_offset``
-     - -0.25
-     - -0.06
-     - 0.33
-   * - hysteresis (mV)
+     - 0.762
+     - 0.804
+     - 0.707
+   * - input-referred noise at the converter input (uV rms, estimate)
+     - both
+     - 255
+     - 194
+     - 327
+   * - offset, no mismatch (mV at the converter input)
      - ``comparator_offset``
-     - 0.24
-     - 0.26
-     - -1.33
-   * - resolution at 0.1 mV (ns)
+     - 0.008
+     - -0.008
+     - 0.039
+   * - resolution at 0.1 mV from the threshold (ns)
      - ``comparator_offset``
-     - 1.3
-     - 4.0
-     - 1.1
-   * - output sign
-     - ``comparator_offset``
-     - right
-     - right
-     - right
+     - 1.08
+     - 1.74
+     - 1.10
 
-The offset, hysteresis and resolution rows come from runs after the latch's long-channel change. At ff_hot the rising and falling thresholds cross (negative hysteresis), so a decision there leans up to 0.7 mV away from the previous one, which stays inside the 2.3 mV systematic budget.
+The settling figure is ln(1000) time constants of the ``.ac`` bandwidth, which is the small-signal bound. After the bit-8 step the preamplifier's outputs limit at about 0.6 V and have to come back to the residue of half an LSB, about 10 mV at its output, which takes about 4 time constants.
 
-At ss_cold the tail's saturation voltage is 0.11 V against 0.28 V across it, from an operating point of the same testbench.
+The ``preamp`` testbench drives ``vbn`` from ``bias``, centres the input on the bias cell's own ``vcm`` through 100 ohm, and loads the outputs with the latch in precharge. Its tail current is read from a meter on the preamplifier's own supply. The gain and bandwidth come from ``.ac``, and the input capacitance from the current into one input under a differential drive at 1 MHz.
 
-The ``preamp`` testbench drives ``vbp`` from ``bias``, centres the input on the bias cell's own ``vcm`` through 100 ohm, and loads the outputs with the latch in reset. Its tail current is read from a meter on the preamplifier's own supply. The gain and bandwidth come from ``.ac``, and settling is ln(1000) time constants of that bandwidth.
-
-The ``comparator_offset`` testbench clocks the comparator at 16 MHz through 50 ohm with 1 ns edges, drives it from 1.4 pF on each input (the top plates) through 100 ohm, and loads each output with a ``sky130_fd_sc_hd__buf_2``. The differential input ramps from -10 mV to +10 mV and back in 0.2 mV steps per decision. The offset is the mean of the inputs at which ``outp`` rises and falls, and the hysteresis is their difference. The input is then held at that threshold with 0.1 mV (0.04 LSB) either side, flipping every decision, and the resolution time runs from ``clk`` rising to ``oa`` and ``ob`` standing 80% of ``avdd`` apart, worst over 36 decisions. The testbench runs with a 0.2 ns time step (see Decision time step).
-
-Not yet run: the offset under mismatch (sigma), the crossings outside the three corners, and the current while ``clk`` stays low alone, which the converter's power-down testbench counts.
+Not yet run: the crossings outside the three corners on these testbenches, and the noise of the latch.

@@ -30,11 +30,15 @@ The input is sampled on the bottom plates of two arrays of 512 unit capacitors, 
      - 1
      - ``vref``, never switched
 
-While tracking, ``sampler`` connects every bottom-plate node of a side to its input through a CMOS transmission gate, and holds both top plates at ``vcm`` with a short between them. The top-plate switches open first, on the falling edge of ``tsmp``, which sets the sampling instant. The input gates open when ``smp`` falls, and half a clock cycle later the bottom plates are driven to the split reset state by ``cdac``. During conversion each node is driven by its own pull-up to ``vref`` (gate ``up_b_*``, active low) and pull-down to ``avss`` (gate ``down_*``, active high).
+While tracking, ``sampler`` connects every bottom-plate node of a side to its input through a CMOS transmission gate, and holds both top plates at ``vcm`` with a short between them. The top-plate switches open first, on the falling edge of ``tsmp``, which sets the sampling instant. The input gates open when ``smp`` falls, one gate later, and half a clock cycle after the sampling instant the bottom plates are driven to the split reset state by ``cdac``. During conversion each node is driven by its own pull-up to ``vref`` (gate ``up_b_*``, active low) and pull-down to ``avss`` (gate ``down_*``, active high).
+
+Outside a conversion ``tsmp`` stays high, so the top plates sit on ``vcm``. In power-down the bias holds ``vcm`` at ``avss``, so both top plates are held at ``avss`` like the bottom plates, and no plate floats. After the release the input gates track the input through the 16-cycle wait, while ``vcm`` comes up with the plates on it, so the first track of a burst starts with the bottom plates already on the input and no plate jumps by the input's common mode (see First track after wake-up).
 
 The transmission gates are built from unit legs of ``nfet_01v8_lvt`` (W = 2 um, L = 0.5 um) and ``pfet_01v8_lvt`` (W = 4 um, L = 0.35 um). A node gets one leg per 16 unit capacitors, and one leg when it holds fewer, so every node of 16 units or more tracks with the same time constant. The wells are on ``avss`` and ``avdd``. Standard-threshold devices would leave a dead band between about 0.8 V and 1.1 V at ss_cold, which is why lvt devices are used.
 
-The top-plate switches are ``nfet_01v8`` devices, not lvt, because they must stay off while a top plate swings down towards ``avss`` during conversion. Their on-resistance is not signal dependent, since both top plates sit at ``vcm`` while the switches are closed.
+The top-plate switches are transmission gates of ``nfet_01v8_lvt`` and ``pfet_01v8_lvt``, one from each top plate to ``vcm`` and one across the plates. With ``vcm`` at 0.95 V an nfet whose gate is at 1.62 V has 0.67 V of gate drive against a threshold that body effect raises to about 0.66 V at ss_cold, so a standard or lvt nfet alone does not conduct there, and the pfets carry the current at ss_cold. The pfets are 1 um long, because at ff_hot and the 1.62 V crossing an off 0.35 um pfet_01v8_lvt with a plate 70 mV below its gate leaks about 0.4 uA per 10 um, and 1 um cuts that by a factor of about 100 (hand operating points, not kept). Their gates come from an inverter on ``avdd`` inside the cell (``tsmp_b``), which keeps the sampler's ports unchanged. In the off state every device sees at least 0.35 V of reverse gate drive, because the plates stay between 0.33 V and 1.47 V, so the switches hold the plates through the ten decisions.
+
+The switches are kept small although the excursion of the plates at the start of a track would call for large ones, because the channel charge that they release at the sampling instant divides between the two plates by the impedance behind each plate, which includes the on-resistance of the input gates and so depends on the input. A short of 40 um by 1 um read the outer levels 1 LSB wide of their codes at tt (see Top-plate switch charge).
 
 The pull-ups are minimum-length ``pfet_01v8`` devices with their wells on ``vref``. Their gates swing from ``dvdd`` to ``avss``, so at ss_cold they have only about 0.2 V of overdrive. A well on ``avdd`` would add body effect and roughly halve that overdrive. The pull-downs see the full ``dvdd`` gate drive and are far stronger per micrometre.
 
@@ -65,7 +69,7 @@ Ports
      - input gates on while ``smp`` is high and ``smp_b`` is low
    * - ``tsmp``
      - in
-     - top-plate switches and the top-plate short on while high
+     - top-plate switches and the top-plate short on while high; high outside a conversion
    * - ``botp_17`` to ``botp_0``, ``botn_17`` to ``botn_0``
      - analog
      - bottom-plate nodes
@@ -119,11 +123,14 @@ Sizes
      - 8 legs (16 um and 32 um, nf = 8)
      - one leg per 16 units keeps the time constant equal across nodes
    * - top-plate switches to ``vcm``
-     - nfet_01v8 2/0.15
-     - common-mode path only
+     - nfet_01v8_lvt 4/0.15 and pfet_01v8_lvt 10/1
+     - common-mode path; 9.2 kohm at ss_cold, 450 ohm at ff_hot
    * - top-plate short
-     - nfet_01v8 4/0.15
-     - carries the differential sampling current
+     - nfet_01v8_lvt 8/0.15 and pfet_01v8_lvt 10/1
+     - carries the differential current of each track; small, so that its channel charge moves no code
+   * - ``tsmp_b`` inverter
+     - pfet_01v8 8/0.5, nfet_01v8 4/0.15
+     - drives about 0.25 pF of pfet gates; L = 0.5 um holds its leakage in power-down, when ``tsmp`` is high
    * - pull-up
      - pfet_01v8, W = units/16 um (8 um on 128 units), 0.42 um at least, L = 0.15 um
      - bit-8 half settles in under 10 ns at ss_cold, against 31 ns
@@ -182,6 +189,70 @@ Both terminals of a gate are held at the same voltage, swept from 0 to 1.2 V, an
      - 1593
      - 1177
      - 77.7
+
+The same testbench then holds ``vcm`` at 0.955 V with both top plates on meters. With ``tsmp`` high it puts both plates 1 mV above ``vcm`` for the switches to ``vcm``, then 1 mV apart for the short. With ``tsmp`` low it puts the plates 0.55 V either side of ``vcm``, as after the reset at full scale, and reads the current into each plate. These figures come from the same runs as the table above (``signoff sim signoff/sar_adc.toml sampler_ron --corner tt,ss_cold,ff_hot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``ron_top_vcm_ohm``
+     - ``ron_top_short_ohm``
+     - ``leak_top_p_na``
+     - ``leak_top_n_na``
+   * - tt
+     - 1001
+     - 556
+     - 0.002
+     - 0.002
+   * - ss_cold
+     - 9161
+     - 8920
+     - 0.003
+     - 0.002
+   * - ff_hot
+     - 449
+     - 239
+     - 0.018
+     - 0.023
+
+At ff_hot 0.023 nA over ten decisions (625 ns) moves 0.014 fC, about 0.004 LSB on a top plate.
+
+Top plates in the converter (``conversion``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``conversion`` prints the lowest top plate from the first sampling instant after the release, which it finds as the first falling edge of ``tsmp`` after ``pd`` falls, and the highest top plate from the release on, so that the start of every track, the first included, is covered. Runs: ``signoff sim signoff/sar_adc.toml conversion --corner tt,ss_cold,ff_hot --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - first sampling instant (us)
+     - 1.480
+     - 1.480
+     - 1.480
+   * - ``top_min_v`` (V)
+     - 0.471
+     - 0.328
+     - 0.525
+   * - ``top_max_v`` (V)
+     - 1.452
+     - 1.463
+     - 1.441
+   * - ``avdd`` (V)
+     - 1.80
+     - 1.62
+     - 1.98
+
+The switches to ``vcm`` have 9.2 kohm at ss_cold, so they cannot hold the plates against a fast step of the bottom plates. What keeps the plates inside the supplies in these runs is that the bottom plates move only by the change of the input from one sample to the next: at the end of a conversion the mean of each side's bottom plates equals the input that it sampled. An input that swings from one end of full scale to the other between two samples moves each side's bottom plates by up to 1.2 V, and at ss_cold that would carry a plate above ``avdd``, as the first track did before the wait tracked the input (1.707 V at ss_cold, see First track after wake-up). That case is not in the testbenches.
+
+Leakage of the input gates at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+During conversion an lvt input gate whose bottom-plate node sits at ``avss`` while its input is higher leaks through its nfet, which has its gate and source both at ``avss``, about 0.1 uA per um at ff_hot. The pull-downs of ``cdac`` are 1 um on 128 units and hold such a node about 1.4 mV above ``avss``, and every node of 16 units or more has the same ratio of leg width to pull-down width. A hand deck (not kept) that tracks the centre of code 42 or 981 through the sampler, opens the top-plate switches and then sets the DAC straight to the code's final state read the decision threshold of code 42 1.0 LSB toward mid-scale at ff_hot and 0.1 LSB at tt. With ideal 50 ohm switches in place of the drivers it read 0.4 LSB at ff_hot, so about 0.6 LSB of it comes through the drivers, and the rest from the top-plate switches. ``conversion`` nevertheless reads all eight levels exactly at ff_hot, and with mismatch the worst level there is 1 LSB off, so the hand deck and the converter disagree by more than half an LSB, and the cause of that difference has not been found. Either way the effect takes a large part of the 0.5 LSB that the plan gives to charge injection and reference settling at ff_hot, and stronger pull-downs in ``cdac`` would remove the part that comes through the drivers.
 
 DAC steps (``dac_nodes``, tt)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

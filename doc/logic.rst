@@ -3,7 +3,7 @@ sar_logic
 
 ``sar_logic`` is the converter's sequencer. It releases the converter from power-down, runs one 16-cycle conversion per microsecond at 16 MHz, drives the sampler, the comparator's latch clock and the 72 bottom-plate driver gates of the capacitor DAC, and holds the output code. The source is ``rtl/sar_logic.sv``, synthesised with Yosys to sky130_fd_sc_hd. A kit ``buf_2`` sits on every port, so every analog block is driven by, and loads, a real kit cell in both simulation views.
 
-The module ``sar_core`` holds all the logic. The top ``sar_logic`` holds only the port buffers and one ``inv_1``, and it is kept as a separate module through synthesis so that the co-simulation view can keep it as transistors.
+The module ``sar_core`` holds all the logic. The top ``sar_logic`` holds only the port buffers and the ``and2_1`` and ``nand2_1`` that gate the input switches, and it is kept as a separate module through synthesis so that the co-simulation view can keep it as transistors.
 
 Ports
 -----
@@ -17,8 +17,8 @@ Port                       Direction Function
 ``data_9`` .. ``data_0``   out       offset-binary code, loaded with ``valid``
 ``valid``                  out       high for cycle 15 of every conversion
 ``latch_clk``              out       comparator clock, high while ``clk`` is low in cycles 5 to 14
-``tsmp``                   out       top-plate sampling switch, high while tracking
-``smp``, ``smp_b``         out       input switches, one gate delay after ``tsmp``
+``tsmp``                   out       top-plate switches, high while tracking and outside a conversion
+``smp``, ``smp_b``         out       input switches, ``tsmp`` gated with ``track`` one gate later
 ``up_b_p_<i>``             out       pull-up of P-side bottom-plate node i to ``vref``, active low
 ``down_p_<i>``             out       pull-down of P-side node i to ``avss``, active high
 ``up_b_n_<i>``             out       pull-up of N-side node i, active low
@@ -53,23 +53,23 @@ Every node is in one of three states.
 State     ``up_b``  ``down`` Used
 ========= ========= ======== =====================================================================
 ``vref``  0         0        high halves and dummy after the reset, a low half raised by a decision
-``avss``  1         1        power-down and wait, low halves and LSB after the reset, a high half
+``avss``  1         1        power-down and synchroniser, low halves and LSB after the reset, a high half
                              lowered by a decision
-floating  1         0        tracking
+floating  1         0        wait and tracking
 ========= ========= ======== =====================================================================
 
 After a decision D = 1 the low half of the bit on the P side rises to ``vref`` and the high half on the N side falls to ``avss``. After D = 0 the low half on the N side rises and the high half on the P side falls. The LSB unit rises on the P side after D1 = 1 and on the N side after D1 = 0.
 
-Each driver output is a function of the flops ``conv`` and ``awake`` and of one bit of the decision register, which is cleared only in cycle 1, when ``conv`` is already low. Exactly one of these inputs changes on any clock edge, so no driver glitches between states. Two drivers switch on the same edge in a few cases (a high half going from ``vref`` to ``avss`` turns ``up_b`` and ``down`` on the same edge), and their overlap is set only by the port buffers.
+Each driver output is a function of the flops ``conv`` and ``run`` (the synchroniser's output) and of one bit of the decision register, which is cleared only in cycle 1, when ``conv`` is already low. Exactly one of these inputs changes on any clock edge, so no driver glitches between states. Two drivers switch on the same edge in a few cases (a high half going from ``vref`` to ``avss`` turns ``up_b`` and ``down`` on the same edge), and their overlap is set only by the port buffers.
 
-``tsmp`` is the track flop gated with ``hold``, a negative-edge flop that is low from the falling edge in cycle 4 to the falling edge in cycle 5. Exactly one of the two changes on any edge, so ``tsmp`` cannot glitch. The half cycle between the sampling instant and the plate reset lets the top-plate switches open fully before any bottom plate moves (see Sampling instant and bottom-plate reset). Tracking lasts 281 ns.
+``tsmp`` is high unless ``conv`` or ``gap`` is, where ``gap`` is a negative-edge flop that is high from the falling edge in cycle 4 to the falling edge in cycle 5. Exactly one of the two changes on any edge, so ``tsmp`` cannot glitch. The input switches are ``tsmp`` gated with the ``track`` flop through one more gate, so they close after the top-plate switches and open after them. The half cycle between the sampling instant and the plate reset lets the top-plate switches open fully before any bottom plate moves (see Sampling instant and bottom-plate reset). Tracking lasts 281 ns.
 
 Power-down and wake-up
 ----------------------
 
-``pd`` clears every flop asynchronously. While it is high the sampler is open (``tsmp`` and ``smp`` low, ``smp_b`` high), every bottom plate is held at ``avss``, ``latch_clk`` stays low and ``valid`` is low. ``data`` is cleared too, so no output is ever unknown after ``pd`` has been high.
+``pd`` clears every flop asynchronously. While it is high the input switches are open (``smp`` low, ``smp_b`` high), the top-plate switches are closed (``tsmp`` high), which holds both top plates on ``vcm`` and so at ``avss`` while the bias is off, every bottom plate is held at ``avss``, ``latch_clk`` stays low and ``valid`` is low. ``data`` is cleared too, so no output is ever unknown after ``pd`` has been high.
 
-The release of ``pd`` passes through two flip-flops, and the sequencer then waits 16 cycles before the first track. ``valid`` rises on the 33rd rising edge after the release and falls on the 34th, so the first code is out within 34 cycles (2.13 us). Any ``pd`` pulse, however short and whether the clock runs or not, clears the synchroniser and restarts the wait. ``pd`` must be high while the supplies ramp.
+The release of ``pd`` passes through two flip-flops, and the sequencer then waits 16 cycles before the first track. Through that wait the DAC drivers are off and the input switches are closed, so the bottom plates track the input while ``vcm`` comes up, and the first track starts like any other (see First track after wake-up). ``valid`` rises on the 33rd rising edge after the release and falls on the 34th, so the first code is out within 34 cycles (2.13 us). Any ``pd`` pulse, however short and whether the clock runs or not, clears the synchroniser and restarts the wait. ``pd`` must be high while the supplies ramp.
 
 Build
 -----
@@ -98,7 +98,7 @@ Every cell is an instance of the kit's own subcircuit, called by name, with ``VP
 Co-simulation view
 ~~~~~~~~~~~~~~~~~~
 
-The port buffers and ``inv_1`` stay as kit transistors. ``sar_core`` runs in Icarus under ``d_cosim`` with the kit's functional models and zero delay. The three inputs reach it through ``adc_bridge`` with one threshold at half of ``dvdd`` (``in_low`` equal to ``in_high``) and 10 ps delays. The outputs leave it through ``dac_bridge`` at 0 and ``dvdd`` with 0.1 ns edges, and ``d_cosim`` adds 10 ps. The bridge levels follow the global parameter ``dvdd``, which every deck must define. Each input net also carries the Liberty input capacitance of the co-simulated pins that it drives (72 fF on the clock).
+The port buffers and the two gates of the input switches stay as kit transistors. ``sar_core`` runs in Icarus under ``d_cosim`` with the kit's functional models and zero delay. The three inputs reach it through ``adc_bridge`` with one threshold at half of ``dvdd`` (``in_low`` equal to ``in_high``) and 10 ps delays. The outputs leave it through ``dac_bridge`` at 0 and ``dvdd`` with 0.1 ns edges, and ``d_cosim`` adds 10 ps. The bridge levels follow the global parameter ``dvdd``, which every deck must define. Each input net also carries the Liberty input capacitance of the co-simulated pins that it drives (72 fF on the clock).
 
 The co-simulated top has three output ports of exactly 32 bits (``word_0`` to ``word_2``): the flag, the core's outputs in the subcircuit's order and ten zero bits. ngspice's Icarus interface reads one 32-bit word of a port and can hang on a narrower one (see Co-simulation port widths).
 
@@ -110,11 +110,11 @@ Counts
 ======================== ===== =========
 View                     Cells MOSFETs
 ======================== ===== =========
-gate view                277   2,506
-co-simulation view       91    542
+gate view                284   2,557
+co-simulation view       92    550
 ======================== ===== =========
 
-``sar_core`` holds 186 cells, 39 of them ``dfrtp_1`` (2 synchroniser, 5 sequencer, 4 phase flops, 18 decision register, 10 output register). The top holds 90 ``buf_2`` and one ``inv_1``. The plan counted 1,500 to 2,000 MOSFETs for the gate view.
+``sar_core`` holds 192 cells, 39 of them ``dfrtp_1`` (2 synchroniser, 5 sequencer, 4 phase flops, 18 decision register, 10 output register). The top holds 90 ``buf_2``, one ``and2_1`` and one ``nand2_1``. The plan counted 1,500 to 2,000 MOSFETs for the gate view.
 
 Verification
 ------------

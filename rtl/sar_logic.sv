@@ -6,6 +6,7 @@ module sar_core (
   output logic        valid,
   output logic        latch_clk,
   output logic        sample,
+  output logic        track,
   output logic [17:0] up_b_p,
   output logic [17:0] down_p,
   output logic [17:0] up_b_n,
@@ -27,7 +28,7 @@ module sar_core (
   assign run = sync[1];
 
   // sequencer
-  logic       awake, track, conv, decide;
+  logic       awake, conv, decide;
   logic [3:0] count;
   logic       next_awake;
   logic [3:0] next_count;
@@ -46,7 +47,7 @@ module sar_core (
     end else begin
       awake  <= next_awake;
       count  <= next_count;
-      track  <= next_awake && next_count < 4'd5;
+      track  <= sync[0] && !(next_awake && next_count >= 4'd5);
       conv   <= next_awake && next_count >= 4'd5;
       decide <= next_awake && next_count >= 4'd5 && next_count < 4'd15;
       valid  <= next_awake && next_count == 4'd15;
@@ -57,13 +58,15 @@ module sar_core (
 
   // sampling instant on the falling edge in cycle 4, half a cycle before the plates reset,
   // so the top-plate switches are fully open before any bottom plate moves
-  logic hold;
+  // outside a conversion the top-plate switches stay closed, which holds both top plates on vcm,
+  // and so at avss while pd holds the bias off
+  logic gap;
 
   always_ff @(negedge clk or negedge clear_b)
-    if (!clear_b) hold <= 1'b0;
-    else    hold <= count != 4'd4;
+    if (!clear_b) gap <= 1'b0;
+    else    gap <= awake && count == 4'd4;
 
-  assign sample = track & hold;
+  assign sample = ~conv & ~gap;
 
   // successive approximation register
   // decision[k] is the bit that switched DAC bit k (k = 0 is the LSB unit), rejected[k] its complement
@@ -92,8 +95,10 @@ module sar_core (
   // bottom-plate drivers
   // a node at vref has up_b = 0 and down = 0, at avss up_b = 1 and down = 1, floating up_b = 1 and down = 0
   // every output is a gate of flops of which exactly one changes on any edge, to keep the drivers glitch-free
+  // the wait after the release tracks the input, so the first track starts with the bottom plates
+  // already on it and no plate jumps by the input's common mode
   logic idle;
-  assign idle = ~awake;
+  assign idle = ~run;
 
   always_comb begin
     up_b_p[0] = ~conv;
@@ -134,12 +139,12 @@ module sar_logic (
 
   logic        clk_in, pd_in, cmp_in;
   logic [9:0]  data_out;
-  logic        valid_out, latch_clk_out, sample_out, tsmp_inverted;
+  logic        valid_out, latch_clk_out, sample_out, track_out, smp_on, smp_off;
   logic [17:0] up_b_p_out, down_p_out, up_b_n_out, down_n_out;
 
   sar_core core (
     .clk(clk_in), .pd(pd_in), .cmp(cmp_in),
-    .data(data_out), .valid(valid_out), .latch_clk(latch_clk_out), .sample(sample_out),
+    .data(data_out), .valid(valid_out), .latch_clk(latch_clk_out), .sample(sample_out), .track(track_out),
     .up_b_p(up_b_p_out), .down_p(down_p_out), .up_b_n(up_b_n_out), .down_n(down_n_out)
   );
 
@@ -151,10 +156,12 @@ module sar_logic (
   sky130_fd_sc_hd__buf_2 buffer_latch_clk (.A(latch_clk_out), .X(latch_clk));
   sky130_fd_sc_hd__buf_2 buffer_tsmp (.A(sample_out), .X(tsmp));
 
-  // the input switches open one gate after the top-plate switch, so they are driven from the tsmp pin
-  sky130_fd_sc_hd__buf_2 buffer_smp (.A(tsmp), .X(smp));
-  sky130_fd_sc_hd__inv_1 inverter_smp_b (.A(tsmp), .Y(tsmp_inverted));
-  sky130_fd_sc_hd__buf_2 buffer_smp_b (.A(tsmp_inverted), .X(smp_b));
+  // the input switches follow the tsmp pin through one more gate, so they close after the top-plate
+  // switches and open after them; track keeps them open while tsmp holds the top plates outside a conversion
+  sky130_fd_sc_hd__and2_1 gate_smp (.A(tsmp), .B(track_out), .X(smp_on));
+  sky130_fd_sc_hd__nand2_1 gate_smp_b (.A(tsmp), .B(track_out), .Y(smp_off));
+  sky130_fd_sc_hd__buf_2 buffer_smp (.A(smp_on), .X(smp));
+  sky130_fd_sc_hd__buf_2 buffer_smp_b (.A(smp_off), .X(smp_b));
 
   for (genvar i = 0; i < 10; i++) begin : data_buffers
     sky130_fd_sc_hd__buf_2 buffer (.A(data_out[i]), .X(data[i]));

@@ -1,4 +1,4 @@
-sampler on-resistance against input voltage
+sampler on-resistance against input voltage, and its top-plate switches at vcm
 
 * supplies and gate drive
 vavdd avdd_src 0 {vdd}
@@ -10,8 +10,12 @@ vsmpb smpb_src 0 0
 rsmpb smpb_src smp_b 50
 vtsmp tsmp_src 0 {dvdd}
 rtsmp tsmp_src tsmp 50
-vvcm vcm_src 0 {vref/2}
-rvcm vcm_src vcm 100
+
+* vcm at its nominal level, standing in for the bias output, and both top plates on meters
+.param common=0.955
+vvcm vcm 0 {common}
+vtopp topp 0 {common}
+vtopn topn 0 {common}
 
 * inputs
 vin vinp_src 0 {vref/2}
@@ -66,5 +70,29 @@ echo "ron_even_ohm = $&ron_even_ohm"
 echo "ron_leg_max_ohm = $&ron_leg_max_ohm"
 echo "ron_leg_min_ohm = $&ron_leg_min_ohm"
 echo "ron_leg_even_ohm = $&ron_leg_even_ohm"
+
+* top-plate switches closed: both plates 1 mV above vcm, then 1 mV apart about it
+alter vtopp dc = 0.956
+alter vtopn dc = 0.956
+op
+let ron_top_vcm_ohm = 1m / abs(i(vtopp))
+set ron_vcm_value = $&ron_top_vcm_ohm
+echo "ron_top_vcm_ohm = $&ron_top_vcm_ohm"
+alter vtopp dc = 0.9555
+alter vtopn dc = 0.9545
+op
+let short_current = abs(i(vtopp)) - 0.5m / $ron_vcm_value
+let ron_top_short_ohm = 1m / short_current
+echo "ron_top_short_ohm = $&ron_top_short_ohm"
+
+* top-plate switches open, the plates 0.55 V either side of vcm as after the reset at full scale
+alter vtsmp dc = 0
+alter vtopp dc = 1.505
+alter vtopn dc = 0.405
+op
+let leak_top_p_na = abs(i(vtopp)) * 1e9
+let leak_top_n_na = abs(i(vtopn)) * 1e9
+echo "leak_top_p_na = $&leak_top_p_na"
+echo "leak_top_n_na = $&leak_top_n_na"
 .endc
 .end

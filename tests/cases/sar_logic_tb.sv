@@ -26,11 +26,11 @@ module sar_logic_tb;
   always @(posedge clk) edges++;
   always @(negedge pd) edges = 0;
 
-  // conversion cycle from the first track edge, -1 before
+  // conversion cycle from the first track edge, 2 synchroniser and 16 wait edges after the release, -1 before
   int cycle = -1;
   always @(posedge clk) begin
     #0.1;
-    if (tsmp && cycle == -1) cycle = 0;
+    if (cycle == -1 && edges == 18) cycle = 0;
     else if (cycle >= 0) cycle = (cycle + 1) % 16;
   end
   always @(posedge pd) cycle = -1;
@@ -55,6 +55,10 @@ module sar_logic_tb;
   always @(negedge tsmp)
     if (!pd && (cycle != 4 || clk !== 1'b0)) fail($sformatf("tsmp fell in cycle %0d with clk %b", cycle, clk));
 
+  // input switches only while the top-plate switches are closed
+  always @(posedge smp) if (tsmp !== 1'b1) fail("smp rose while tsmp was low");
+  always @(negedge tsmp) #0.01 if (smp !== 1'b0) fail("smp still high after tsmp fell");
+
   // latch clock only in decision cycles and never in power-down
   always @(posedge latch_clk) if (pd) fail("latch_clk in power-down");
 
@@ -73,10 +77,11 @@ module sar_logic_tb;
   endfunction
 
   // expected state of node index of one side from the cycle and the bits decided so far
-  function automatic logic [1:0] expected(int index, bit side_p, int cycle_now, logic [9:0] code, bit awake);
+  function automatic logic [1:0] expected(int index, bit side_p, int cycle_now, logic [9:0] code, int mode);
     int k, switch_cycle;
     bit decision;
-    if (!awake) return 2'd0;
+    if (mode == 0) return 2'd0;
+    if (mode == 1) return 2'd2;
     if (cycle_now < 5) return 2'd2;
     if (index == 0) return 2'd1;
     k = index >= 10 ? index - 9 : index - 1;
@@ -87,14 +92,15 @@ module sar_logic_tb;
     return (side_p ? decision : !decision) ? 2'd1 : 2'd0;
   endfunction
 
-  task automatic check_nodes(logic [9:0] code, bit awake, string where);
+  // mode 0: pd or synchroniser, 1: wait, tracking the input, 2: awake
+  task automatic check_nodes(logic [9:0] code, int mode, string where);
     for (int i = 0; i < 18; i++) begin
-      if (node(up_b_p[i], down_p[i]) !== expected(i, 1, cycle, code, awake))
-        fail($sformatf("%s: node p %0d is %0d, not %0d", where, i, node(up_b_p[i], down_p[i]), expected(i, 1, cycle, code, awake)));
-      if (node(up_b_n[i], down_n[i]) !== expected(i, 0, cycle, code, awake))
-        fail($sformatf("%s: node n %0d is %0d, not %0d", where, i, node(up_b_n[i], down_n[i]), expected(i, 0, cycle, code, awake)));
+      if (node(up_b_p[i], down_p[i]) !== expected(i, 1, cycle, code, mode))
+        fail($sformatf("%s: node p %0d is %0d, not %0d", where, i, node(up_b_p[i], down_p[i]), expected(i, 1, cycle, code, mode)));
+      if (node(up_b_n[i], down_n[i]) !== expected(i, 0, cycle, code, mode))
+        fail($sformatf("%s: node n %0d is %0d, not %0d", where, i, node(up_b_n[i], down_n[i]), expected(i, 0, cycle, code, mode)));
     end
-    if (awake && cycle < 5 ? {tsmp, smp, smp_b} !== 3'b110 : {tsmp, smp, smp_b} !== 3'b001)
+    if (mode == 0 ? {tsmp, smp, smp_b} !== 3'b101 : mode == 1 || cycle < 5 ? {tsmp, smp, smp_b} !== 3'b110 : {tsmp, smp, smp_b} !== 3'b001)
       fail($sformatf("%s: tsmp smp smp_b are %b", where, {tsmp, smp, smp_b}));
   endtask
 
@@ -115,7 +121,7 @@ module sar_logic_tb;
     pattern = code;
     while (cycle != 0) @(negedge clk);
     repeat (16) begin
-      check_nodes(code, 1, $sformatf("code %b cycle %0d", code, cycle));
+      check_nodes(code, 2, $sformatf("code %b cycle %0d", code, cycle));
       if (valid !== (cycle == 15)) fail($sformatf("valid is %b in cycle %0d", valid, cycle));
       if (cycle == 15 && data !== code) fail($sformatf("data %b, not %b", data, code));
       @(negedge clk);
@@ -130,9 +136,9 @@ module sar_logic_tb;
     #1 check_nodes('0, 0, "power-down");
     if (latch_clk !== 1'b0) fail("latch_clk not low in power-down");
     release_pd();
-    repeat (18) begin
+    for (int edge_count = 0; edge_count < 18; edge_count++) begin
       @(negedge clk);
-      check_nodes('0, 0, "wait");
+      check_nodes('0, edges < 2 ? 0 : 1, "wait");
     end
     wait (valid === 1'b1);
     #1;
