@@ -48,7 +48,7 @@ def test_no_multiplier_on_units():
 
 
 def test_port_order():
-    first = cdac.netlist().splitlines()[0].split()
+    first = next(line for line in cdac.netlist().splitlines() if line.startswith(".subckt")).split()
     assert first[:8] == [".subckt", "cdac", "topp", "topn", "vref", "avdd", "avss", "botp_17"]
     assert first[first.index("botp_0") + 1] == "botn_17"
     assert first[-1] == "down_n_0"
