@@ -9,6 +9,7 @@ SMP_DELAY = 2.0
 RESET_DELAY = 4.0
 EDGE = 1.0
 SETTLE_WINDOW = 60.0
+VCM = 0.95
 NODES = range(17, -1, -1)
 
 # decisions D9 .. D1 that pick the direction of bit 8 .. bit 1 and the LSB unit
@@ -68,7 +69,9 @@ def deck():
     dvdd, zero = "dvdd", "0"
     level = {0: zero, 1: dvdd}
     lines = ["capacitor DAC steps, settling and reference charge per node", "",
-             ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", ""]
+             ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+             "* the sampler drives the bottom plates; a configuration that lists it simulates its own",
+             ".include ../build/cells/sampler.spice", ""]
 
     # never call the reference node vref: ngspice replaces a node named like a .param
     # from the 100th position of a subcircuit line on, and it is the 111th on cdac's
@@ -78,10 +81,10 @@ def deck():
               "vavss avss 0 0", "vdvss dvss 0 0",
               "vvref vref_src 0 {vref}", "rvref vref_src reference 10", ""]
 
-    lines += ["* inputs at mid-scale, vcm standing in for the bias output",
+    lines += ["* inputs at mid-scale, vcm standing in for the bias output at its 0.9 to 1.0 V",
               "vinp vinp_src 0 {vref/2}", "rinp vinp_src vinp 100",
               "vinn vinn_src 0 {vref/2}", "rinn vinn_src vinn 100",
-              "vvcm vcm_src 0 {vref/2}", "rvcm vcm_src vcm 100", ""]
+              f"vvcm vcm_src 0 {VCM:g}", "rvcm vcm_src vcm 100", ""]
 
     lines += ["* preamplifier input, estimated", "cloadp topp avss 20f", "cloadn topn avss 20f", ""]
 

@@ -1,6 +1,8 @@
 capacitor DAC steps, settling and reference charge per node
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* the sampler drives the bottom plates; a configuration that lists it simulates its own
+.include ../build/cells/sampler.spice
 
 * supplies and reference
 vavdd avdd_src 0 {vdd}
@@ -12,12 +14,12 @@ vdvss dvss 0 0
 vvref vref_src 0 {vref}
 rvref vref_src reference 10
 
-* inputs at mid-scale, vcm standing in for the bias output
+* inputs at mid-scale, vcm standing in for the bias output at its 0.9 to 1.0 V
 vinp vinp_src 0 {vref/2}
 rinp vinp_src vinp 100
 vinn vinn_src 0 {vref/2}
 rinn vinn_src vinn 100
-vvcm vcm_src 0 {vref/2}
+vvcm vcm_src 0 0.95
 rvcm vcm_src vcm 100
 
 * preamplifier input, estimated
