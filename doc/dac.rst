@@ -40,6 +40,8 @@ The pull-ups are minimum-length ``pfet_01v8`` devices with their wells on ``vref
 
 The reference is decoupled inside ``cdac`` by eight ``nfet_01v8`` gate capacitors of 20 um by 10 um, about 13 pF in all. The bench's 10 ohm reference source and this capacitance have a time constant near 0.13 ns.
 
+``cdac`` is drawn (see Layout below), and every run of ``signoff/sar_adc.toml`` simulates its extracted netlist through the cell's layout key. The schematic keeps no wire loads of its own.
+
 Ports
 -----
 
@@ -134,17 +136,124 @@ Sizes
      - 8 x nfet_01v8 20/10
      - about 13 pF, holds ``vref`` through the bit-8 charge
    * - wire loads
-     - 25 fF per top plate, 2 fF plus 0.2 fF per unit on each bottom node, 20 fF on each input, 5 fF on ``vcm``
-     - estimates until the array is drawn
+     - 20 fF on each input, 5 fF on ``vcm``
+     - estimates in ``sampler``; the DAC's wiring comes from its extracted layout
 
 The gate loads that the logic drives are largest on the sampler. ``smp`` carries 160 um and ``smp_b`` 320 um of lvt gate width in all, about 0.7 pF and 1 pF. In ``dac_nodes`` a ``sky130_fd_sc_hd__buf_2`` takes ``smp`` from 1.5 V to 0.2 V in 0.9 ns at tt, and ``smp_b`` from 0.2 V to 1.4 V in 2.5 ns at ss_cold.
 
 The even-part bound of the Capacitor array section in the architecture is stated for one resistance in series with the whole 1.35 pF side. Because every node of 16 units or more has the same time constant, the 128-unit node alone is held to that bound here, which leaves a margin of about a factor of 4.
 
+Layout
+------
+
+``cdac`` is drawn by ``layout/cdac.tcl``, a Magic Tcl script that ``make all`` runs in batch with the kit's rcfile and that writes ``build/layout/cdac.gds``. The script paints every shape itself: each MIM unit as capm, its contact and its met3 plate, and the drivers and the decoupling as diffusion, poly, contacts and metal. After writing the GDS it extracts the cell and stops with an error unless every one of the 1,156 units is 1.0 um by 1.0 um.
+
+.. figure:: cdac_layout.png
+   :width: 60%
+
+   ``cdac`` from ``build/layout/cdac.gds``: the array with its top-plate buses above it, the crossbar of bottom-plate lines, the two driver rows and the decoupling.
+
+Array
+~~~~~
+
+Both sides share one array of 32 columns by 32 rows inside a ring of dummy units, at a pitch of 2.95 um in both directions, 98.6 um square with the ring. The planned 2.5 um leaves no room for the bottom-plate tap (see the note Bottom-plate tap at the planned unit pitch). The columns alternate in mirrored pairs (P N N P ...), so each side's 16 columns have their centroid at the array centre. Bits 8, 7 and 6 fill whole rows of a side, half above the centre and half below in mirror order. From the bottom edge the 14 lower rows hold the nodes 17, 9, 16, 8, 17, 9, 15, 7, 17, 9, 16, 8, 17 and 9. The four centre rows (14 to 17) hold the smaller groups, by side column (0 to 15 from the left):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side columns
+     - Rows 14 and 17
+     - Rows 15 and 16
+   * - 0, 1, 14, 15
+     - bit-5 high half (node 14)
+     - node 14
+   * - 2, 3, 12, 13
+     - bit-5 low half (node 6)
+     - node 6
+   * - 4, 11
+     - bit-4 high half (node 13)
+     - node 13
+   * - 5, 10
+     - bit-4 low half (node 5)
+     - node 5
+   * - 6, 9
+     - bit-3 low half (node 4)
+     - column 6: bit-1 high half (node 10) in row 15, LSB unit (node 1) in row 16; column 9: dummy unit (node 0) in row 15, bit-1 low half (node 2) in row 16
+   * - 7, 8
+     - bit-2 high half (node 11) in row 14 of column 7 and row 17 of column 8, bit-2 low half (node 3) in the other two
+     - bit-3 high half (node 12)
+
+Every group of four or more units is symmetric about both centre lines, and the bit-2 halves are point-symmetric about the centre. Every active unit is drawn the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawn
+   * - capm
+     - 1.0 um x 1.0 um
+   * - met3 plate
+     - 0.14 um around the capm, 0.405 um below it to hold the tap
+   * - top contact
+     - one capm contact of 0.32 um at the centre
+   * - tap
+     - via2, via1 and mcon stacked 0.24 um below the capm, an li stub under the plate to the unit's track
+   * - top-plate strap
+     - met4, 0.4 um wide, centred over the column, 2.95 um of it per unit
+   * - ring dummy
+     - the same capm and plate, with its top plate tied to its bottom plate and to the avss plane
+
+Routing
+~~~~~~~
+
+Each side's top plate is a met4 strap over each of its own columns, from half a gap below row 0 to the top ring, where it steps 0.4 um aside to pass over the ring dummy. Above the ring the P straps join a met4 bar (``topp``), and each pair of N straps rises through one via4 to a met5 strip that crosses the P bar to a met5 bar (``topn``).
+
+The bottom-plate nodes leave the array at its bottom edge on met1 tracks in the channels between columns, at most six tracks of 0.34 um pitch in a channel. A channel between two columns of one side carries the six whole-row nodes of both columns, and a channel between a P and an N column carries the centre-row nodes of both. Two tracks side by side can't both take a tap on one row (mcon.2), so in a mixed channel that carries three nodes of each column the innermost tracks carry single units of different rows. Every track and stub lies under an avss met2 plane that is open only under each active plate, which shields itself, and around each tap landing, so no part of a bottom-plate net outside its own plate sees a strap. Below the ring the tracks meet a crossbar of 36 met2 lines, one for each node, and each line drops on met3 to its driver.
+
+The drivers stand in two rows under the crossbar, in one slot of 2.9 um for each node. The pull-ups sit in an nwell tied to ``vref`` by an n-tap strip, with their sources stacked straight up to a met4 ``vref`` rail 1.6 um tall over the row, so each pull-up has its own share of the rail. The pull-downs below them have their sources on an avss met2 rail beside a p-tap strip. Each gate comes out on met1 below the rows. The decoupling is 16 ``nfet_01v8`` gates of 10 um x 10 um in two rows, the schematic's eight devices of 20 um x 10 um as LVS merges them, with the gates on a met4 ``vref`` strip joined to the rail at the left edge.
+
+Port labels
+~~~~~~~~~~~
+
+Every port of ``cells/cdac.spice`` is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - ``topp``
+     - met4
+     - bar above the array
+   * - ``topn``
+     - met5
+     - bar above ``topp``
+   * - ``botp_17`` to ``botp_0``, ``botn_17`` to ``botn_0``
+     - met2
+     - left end of the node's crossbar line
+   * - ``up_b_*``, ``down_*``
+     - met1
+     - lower end of each gate wire, below the driver rows
+   * - ``vref``
+     - met4
+     - left end of the rail over the pull-ups
+   * - ``avss``
+     - met2
+     - left end of the rail under the pull-downs
+   * - ``avdd``
+     - met1
+     - a square at the lower left, connected to nothing, as in the schematic
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/cdac_unit_swap.patch`` draws the bit-7 high unit of side P in column 0, row 2 on the bit-7 low half's net, so ``botp_16`` holds 63 units and ``botp_8`` 65, 1.6% off. The ``[[fault]]`` entry of ``signoff/cdac.toml`` rebuilds the layout with ``make layout`` and expects the LVS of ``cdac`` to fail. The unit sits in the ring channel, which no other column uses, so the faulty layout is still DRC clean.
+
 Results
 -------
 
-Every figure below comes from the schematic netlists (``build/cells/sampler.spice`` and ``build/cells/cdac.spice``), run with ``signoff sim signoff/sar_adc.toml BENCH --corner CORNER``. No mismatch sample, crossing corner or extracted layout has been run.
+The sampler's figures come from its schematic netlist (``build/cells/sampler.spice``), run with ``signoff sim signoff/sar_adc.toml sampler_ron --corner CORNER``. The DAC figures come from the extracted layout of ``cdac`` (Magic, capacitance only) driven by the sampler's schematic, from one ``signoff run signoff/cdac.toml -j 2`` at tt, ss_cold and ff_hot with no mismatch sample. No crossing corner has been run.
 
 Sampler on-resistance (``sampler_ron``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -183,61 +292,148 @@ Both terminals of a gate are held at the same voltage, swept from 0 to 1.2 V, an
      - 1177
      - 77.7
 
-DAC steps (``dac_nodes``, tt)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Drawn cell (``signoff/cdac.toml``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The deck tracks a zero differential input, samples it, resets to the split state and then switches bit 8 to bit 1 and the LSB unit with the decisions 1, 0, 1, 0, 1, 0, 1, 0, 1. Every control is driven by a ``sky130_fd_sc_hd__buf_2`` on ``dvdd``, the reference comes through 10 ohm, and each top plate carries an estimated 20 fF for the preamplifier input. The step is the change of v(topp) - v(topn) from 0.5 ns before the edge to 60 ns after it. The expected value is 2^k VREF Cu / Ctot without the top-plate parasitics, so the gain shows their attenuation.
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, Magic's full rules and the kit's KLayout deck
+     - no error
+   * - LVS against ``cells/cdac.spice``
+     - match, 1,156 units of 1.0 um x 1.0 um, shorted dummies dropped
+   * - area (``cdac.area_um2``)
+     - 17,610 um², 109.0 um x 161.5 um
+   * - ``dac_step_error``, limit -0.1 to 0.1 LSB
+     - -0.0236 LSB at tt, -0.0189 at ss_cold, -0.0312 at ff_hot
+   * - planted fault ``cdac_unit_swap``
+     - caught by LVS (63 and 65 units against 64)
+
+Parasitics of the extracted layout (``signoff extract signoff/cdac.toml cdac``, one netlist for every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitance
+     - Value
+   * - ``topp`` to ``avss``
+     - 84.3 fF
+   * - ``topn`` to ``avss``
+     - 83.6 fF
+   * - ``topp`` to ``topn``
+     - 53.3 fF
+   * - top plate to its own bottom-plate nodes besides the MIM, per unit
+     - 172.9 to 178.9 aF
+   * - top plate to the other side's bottom-plate nodes, per unit
+     - 3.2 to 5.1 aF
+   * - bit-8 halves to ``avss`` (``botp_17``, ``botp_9``, ``botn_17``, ``botn_9``)
+     - 178.8, 146.7, 160.4, 140.1 fF
+   * - single-unit nodes to ``avss``
+     - 4.9 to 6.3 fF
+   * - all bottom-plate nodes to ``avss``, side P and side N
+     - 843 fF, 802 fF
+
+The top plates' parasitics attenuate the input and every DAC step alike. The coupling of a top plate to its own bottom plates beyond the MIM comes from the strap over each plate's margin and tap, the same for every unit within 6 aF. The bottom-plate loads come mostly from the tracks under the avss plane and from the crossbar. They load the sampler and the drivers, not the ratios.
+
+DAC steps (``dac_nodes``)
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck tracks a zero differential input with ``vcm`` at 0.95 V, samples it, resets to the split state and then switches bit 8 to bit 1 and the LSB unit with the decisions 1, 0, 1, 0, 1, 0, 1, 0, 1. Every control is driven by a ``sky130_fd_sc_hd__buf_2`` on ``dvdd``, the reference comes through 10 ohm, and each top plate carries an estimated 20 fF for the preamplifier input. The deck includes the sampler's schematic netlist, which a configuration that lists ``sampler`` replaces with its own. The step is the change of v(topp) - v(topn) from 0.5 ns before the edge to 60 ns after it.
+
+The gain of a bit is its step divided by its weight times 2.344 mV, with the sign of its decision. The full-scale gain is the mean of the nine gains weighted by 256, 128, and so on down to 1, which is the attenuation that the input sees as well. The step error of a bit is its step divided by the full-scale gain, less its weight, in LSB. A uniform attenuation therefore gives no error, a dead bit gives minus its weight, a reversed bit about minus twice its weight, and one unit missing from a bit-7 half about -0.75 LSB. ``step_error_lsb`` is the error of largest magnitude, with its sign, and a DAC whose full-scale gain is not positive gets -511 LSB. ``scripts/dac_steps.py`` computes it after each run of the deck.
 
 .. list-table::
    :header-rows: 1
 
    * - Bit
      - Expected (mV)
-     - ``step_*_mv``
-     - ``gain_*``
+     - Step tt (mV)
+     - Step ss_cold (mV)
+     - Step ff_hot (mV)
+     - Error tt (LSB)
+     - Error ss_cold (LSB)
+     - Error ff_hot (LSB)
    * - 8
      - 600.0
-     - 578.98
-     - 0.9650
+     - 521.24
+     - 536.94
+     - 501.07
+     - -0.0020
+     - 0.0028
+     - -0.0035
    * - 7
      - -300.0
-     - -289.49
-     - 0.9650
+     - -260.58
+     - -268.43
+     - -250.48
+     - -0.0236
+     - -0.0189
+     - -0.0312
    * - 6
      - 150.0
-     - 144.75
-     - 0.9650
+     - 130.33
+     - 134.25
+     - 125.29
+     - 0.0078
+     - 0.0050
+     - 0.0109
    * - 5
      - -75.0
-     - -72.37
-     - 0.9650
+     - -65.16
+     - -67.12
+     - -62.65
+     - 0.0044
+     - 0.0034
+     - 0.0058
    * - 4
      - 37.5
-     - 36.19
-     - 0.9649
+     - 32.591
+     - 33.569
+     - 31.335
+     - 0.0066
+     - 0.0051
+     - 0.0089
    * - 3
      - -18.75
-     - -18.09
-     - 0.9649
+     - -16.296
+     - -16.783
+     - -15.667
+     - 0.0033
+     - 0.0020
+     - 0.0043
    * - 2
      - 9.375
-     - 9.046
-     - 0.9649
+     - 8.144
+     - 8.388
+     - 7.829
+     - -0.0003
+     - -0.0008
+     - -0.0001
    * - 1
      - -4.688
-     - -4.523
-     - 0.9649
+     - -4.076
+     - -4.196
+     - -3.919
+     - 0.0018
+     - 0.0004
+     - 0.0022
    * - LSB unit
      - 2.344
-     - 2.262
-     - 0.9653
+     - 2.040
+     - 2.100
+     - 1.963
+     - 0.0021
+     - 0.0010
+     - 0.0028
 
-Every bit has the expected sign and the same gain within 0.05%. The gain is 0.973 at ss_cold and 0.954 at ff_hot, where the MIM capacitance is high and low against the fixed estimated parasitics.
+Every bit has the expected sign. The full-scale gain is 0.869 at tt, 0.895 at ss_cold and 0.835 at ff_hot, against 0.965 at tt on the schematic with its estimated 25 fF per top plate. It is set by the extracted 84 fF to ``avss`` and 53 fF between the top plates, and by the estimated preamplifier input.
 
-DAC settling (``dac_nodes``, ss_cold)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+DAC settling (``dac_nodes``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Settling is the time from the control edge at the buffer input until the top plates stay within 0.25 LSB (0.586 mV) of their value 60 ns after the edge. The per-side figures of bit 8 use half of that band, 0.293 mV. The limit is 31 ns.
+Settling is the time from the control edge at the buffer input until the top plates stay within 0.25 LSB (0.586 mV) of their value 60 ns after the edge. The per-side figures of bit 8 use half of that band, 0.293 mV. The limit is 31 ns at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -247,33 +443,51 @@ Settling is the time from the control edge at the buffer input until the top pla
      - tt (ns)
      - ff_hot (ns)
    * - ``settle_b8_ns``
-     - 7.90
-     - 2.64
-     - 1.68
+     - 9.85
+     - 4.54
+     - 3.04
    * - ``settle_b8_p_ns`` (low half pulled up)
-     - 9.49
-     - 2.67
-     - 1.88
+     - 10.41
+     - 5.03
+     - 3.03
    * - ``settle_b8_n_ns`` (high half pulled down)
-     - 5.74
-     - 2.77
-     - 1.65
+     - 8.52
+     - 4.22
+     - 3.28
    * - ``settle_b7_ns``
-     - 7.18
-     - 2.90
-     - 1.87
-   * - ``settle_b6_ns``
+     - 12.41
      - 5.93
-     - 2.71
-     - 1.72
+     - 4.78
+   * - ``settle_b6_ns``
+     - 15.20
+     - 7.21
+     - 4.61
+   * - ``settle_b5_ns``
+     - 12.91
+     - 6.36
+     - 4.10
+   * - ``settle_b4_ns``
+     - 14.96
+     - 6.90
+     - 4.22
+   * - ``settle_b3_ns``
+     - 14.78
+     - 6.54
+     - 3.79
+   * - ``settle_b2_ns``
+     - 11.53
+     - 5.16
+     - 3.23
    * - ``settle_b1_ns``
-     - 1.57
-     - 1.10
-     - 0.86
+     - 6.14
+     - 1.60
+     - 1.48
    * - ``settle_lsb_ns``
-     - 1.59
-     - 1.07
-     - 0.65
+     - 6.11
+     - 2.76
+     - 1.56
+
+Every node settles within 15.2 ns at ss_cold. The bottom-plate loads of the drawn array slow the middle bits most, whose pull-ups are at or near the 0.42 um minimum.
 
 Reference charge (``dac_nodes``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -288,47 +502,52 @@ Charge drawn from the reference source, from each switching edge to the next, fo
      - ss_cold (fC)
      - ff_hot (fC)
    * - ``charge_reset_fc``
-     - 1077.9
-     - 1293.7
-     - 887.6
+     - 2851.9
+     - 3126.0
+     - 2704.7
    * - ``charge_b8_fc``
-     - 273.4
-     - 332.5
-     - 222.6
+     - 556.7
+     - 619.3
+     - 505.7
    * - ``charge_b7_fc``
-     - 286.3
-     - 358.3
-     - 222.6
+     - 593.1
+     - 675.1
+     - 533.8
    * - ``charge_b6_fc``
-     - 85.0
-     - 102.2
-     - 69.0
+     - 354.8
+     - 376.1
+     - 339.8
    * - ``charge_b5_fc``
-     - 76.9
-     - 98.0
-     - 61.2
+     - 227.9
+     - 249.2
+     - 210.5
    * - ``charge_b4_fc``
-     - 25.4
-     - 31.3
-     - 22.1
+     - 122.6
+     - 127.8
+     - 117.7
    * - ``charge_b3_fc``
-     - 24.7
-     - 30.3
-     - 20.8
+     - 130.4
+     - 135.5
+     - 125.0
    * - ``charge_b2_fc``
-     - 11.9
-     - 13.1
-     - 11.0
+     - 100.9
+     - 102.3
+     - 98.6
    * - ``charge_b1_fc``
-     - 11.7
-     - 12.8
-     - 10.7
+     - 84.3
+     - 86.1
+     - 82.0
    * - ``charge_lsb_fc``
-     - 8.4
-     - 8.9
-     - 8.6
+     - 38.6
+     - 39.0
+     - 37.7
 
-At tt the conversion draws 1.88 pC, which is 2.3 uW at 1 MS/s for a mid-scale input.
+At tt the conversion draws 5.06 pC, which is 6.1 uW at 1 MS/s for a mid-scale input, against 1.88 pC on the schematic. Most of the increase is the reset charge of the bottom-plate loads.
+
+Converter with the extracted DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/sar_adc.toml conversion --corner tt``, with the extracted ``cdac`` and every other block as its schematic, converted the eight levels to codes 42, 149, 259, 426, 597, 764, 874 and 981 (``error_lsb`` 0, ``wake_us`` 2.036, ``top_min_v`` 0.183 V with the bias of this branch, ``cosim_unknowns`` 0). The same command ran the three mismatch samples of ``dc_levels_mismatch`` at tt, whose worst error was 1 LSB. The four runs took 982 s of CPU in all, about 245 s each, and at most 550 MB (``/usr/bin/time -v``). ss_cold and ff_hot have not been run with the extracted DAC.
 
 Run cost
 ~~~~~~~~
@@ -336,17 +555,25 @@ Run cost
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - CPU time per corner
+   * - Run
+     - CPU time
      - Peak memory
-   * - ``sampler_ron``
+   * - ``sampler_ron``, one corner
      - 2 s
      - 104 MB
-   * - ``dac_nodes``
-     - 7 to 9 s
-     - 418 MB
+   * - ``dac_nodes`` on the extracted DAC, one corner
+     - 11 s
+     - 437 MB
+   * - ``signoff run signoff/cdac.toml -j 2`` (DRC, LVS, extraction, three corners, the planted fault)
+     - 44 s, 29 s of wall time
+     -
+   * - ``layout/cdac.tcl`` in Magic
+     - 1 s
+     -
 
 Netlists
 --------
 
-``xschem/sampler.sch`` is typed out by ``scripts/sampler_sch.py`` and netlisted by the Makefile. ``cells/cdac.spice`` and its build copy are typed out by ``scripts/cdac.py``, and ``tb/dac_nodes.sp`` by ``scripts/dac_nodes.py``. ``tests/test_dac_netlists.py`` checks that the committed files match their scripts, the unit count of every node and the port order.
+``xschem/sampler.sch`` is typed out by ``scripts/sampler_sch.py`` and netlisted by the Makefile. ``cells/cdac.spice`` and its build copy are typed out by ``scripts/cdac.py``, and ``tb/dac_nodes.sp`` by ``scripts/dac_nodes.py``. ``tests/test_dac_netlists.py`` checks that the committed files match their scripts, the unit count of every node and the port order, and ``tests/test_dac_steps.py`` checks the step-error measurement of ``scripts/dac_steps.py``.
+
+``make all`` runs ``layout/cdac.tcl`` and writes ``build/layout/cdac.gds``. ``make doc/cdac_layout.png`` draws the picture in Layout from it with ``scripts/layout_png.py`` in KLayout.

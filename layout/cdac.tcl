@@ -1,6 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac.tcl
-# writes build/layout/cdac.gds and its extraction check in build/layout/
-
 snap internal
 drc off
 cellname rename (UNNAMED) cdac
@@ -361,7 +358,7 @@ rect li $rows_left [expr {$ptap_y + 0.04}] $rows_right [expr {$ptap_y + 0.37}]
 rect m2 $rows_left $avss_y $rows_right [expr {$avss_y + 0.4}]
 pin avss m2 $rows_left $avss_y [expr {$rows_left + 0.3}] [expr {$avss_y + 0.4}]
 
-# avss from the shield down the left side, past the driver rows to the decoupling
+# avss from the plane down the left side, past the driver rows to the decoupling
 set decap_top [expr {$gate_end - 2.0}]
 set decap_bottom [expr {$decap_top - 24.0}]
 rect m1 -6.3 [expr {$decap_bottom - 1.45}] -5.8 [expr {$bottom_ring - 0.6}]

@@ -12,3 +12,7 @@ build/layout/cdac.gds: layout/cdac.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac.tcl </dev/null >build/layout/magic.log 2>&1
 	@grep -q '^cdac: [0-9]* units of 1.0 um x 1.0 um$$' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# the committed picture of the drawn cell, remade by hand after a layout change
+doc/cdac_layout.png: build/layout/cdac.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 600
