@@ -574,6 +574,6 @@ Run cost
 Netlists
 --------
 
-``xschem/sampler.sch`` is typed out by ``scripts/sampler_sch.py`` and netlisted by the Makefile. ``cells/cdac.spice`` and its build copy are typed out by ``scripts/cdac.py``, and ``tb/dac_nodes.sp`` by ``scripts/dac_nodes.py``. ``tests/test_dac_netlists.py`` checks that the committed files match their scripts, the unit count of every node and the port order, and ``tests/test_dac_steps.py`` checks the step-error measurement of ``scripts/dac_steps.py``.
+``xschem/sampler.sch`` is typed out by ``scripts/sampler_sch.py`` and netlisted by the Makefile. ``cells/cdac.spice`` and its build copy are typed out by ``scripts/cdac.py``, and ``tb/dac_nodes.sp`` by ``scripts/dac_nodes.py``. ``tests/test_dac_netlists.py`` checks that the committed files match their scripts, the unit count of every node and the port order, and ``tests/test_dac_steps.py`` checks the step-error measurement of ``scripts/dac_steps.py``. ``tests/test_cdac_layout.py`` checks the placement that the layout script writes to ``build/layout/cdac_placement.txt`` (unit counts, column order, symmetry of every group, whole rows for bits 8 to 6) and that the script refuses a unit that is not 1.0 um square or is missing.
 
 ``make all`` runs ``layout/cdac.tcl`` and writes ``build/layout/cdac.gds``. ``make doc/cdac_layout.png`` draws the picture in Layout from it with ``scripts/layout_png.py`` in KLayout.

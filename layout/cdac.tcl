@@ -63,6 +63,12 @@ for {set c 0} {$c < 32} {incr c} {
     }
 }
 
+set handle [open $out/cdac_placement.txt w]
+for {set c 0} {$c < 32} {incr c} {
+    for {set r 0} {$r < 32} {incr r} {puts $handle "$c $r $side($c) $node($c,$r)"}
+}
+close $handle
+
 # channels: k lies between columns k-1 and k
 proc internal {c} {return [expr {$c % 4 == 0 || $c % 4 == 2 ? $c : $c + 1}]}
 proc mixed {c} {return [expr {$c % 4 == 1 || $c % 4 == 3 ? $c : $c + 1}]}
