@@ -22,6 +22,10 @@ WIRE_PER_PIN = 0.5e-15
 # bridges of the co-simulation view
 BRIDGE_EDGE = "100p"
 BRIDGE_DELAY = "10p"
+
+# d_cosim ends a step a third of this delay past a logic output, and a breakpoint up to that third
+# before the output ends it sooner; the ivlng shim calls any step back of over one 1 ps tick an error
+COSIM_DELAY = "2p"
 WORD = 32
 
 
@@ -298,7 +302,7 @@ def cosim(path):
         f"Aoutputs [{' '.join(digital_out)}] [unknowns {' '.join(output_nodes)}] {TOP}_output",
         f".model {TOP}_input adc_bridge in_low={{dvdd/2}} in_high={{dvdd/2}} rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}",
         f".model {TOP}_output dac_bridge out_low=0 out_high={{dvdd}} out_undef={{dvdd/2}} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
-        f'.model {TOP}_core d_cosim simulation="ivlng" sim_args=["{VVP}"] delay={BRIDGE_DELAY}',
+        f'.model {TOP}_core d_cosim simulation="ivlng" sim_args=["{VVP}"] delay={COSIM_DELAY}',
         f".ends {TOP}",
     ]
     count = sum(mosfets[cell["type"]] for _, cell in cells)
