@@ -66,7 +66,7 @@ Latch
      - Reason
    * - input pair, nfet_01v8
      - W = 8 um (2 fingers), L = 1 um
-     - 8 um2 each; with the cross-coupled nfets at 1.2 um2, the latch alone has a sigma near 2.5 mV, a quarter of a millivolt after the preamplifier's gain
+     - 8 um2 each; with the cross-coupled nfets at 1.2 um2 the latch alone has 1.4 mV to 2.4 mV of sigma, 0.13 mV to 0.22 mV after the preamplifier's gain
    * - cross-coupled nfets
      - W = 4 um, L = 0.3 um
      - larger than minimum for their share of the offset
@@ -90,7 +90,29 @@ Offset
 
 Offsets are counted at the converter input. The ``comparator_offset`` testbench tracks a differential input on every bottom plate of the real ``cdac`` and ``sampler`` cells, opens the top-plate switches from a kit buffer, returns the bottom plates to the common mode as the reset to mid-scale does, and lets the comparator make its first decision. The input at which that decision changes is found by bisection over +/- 8 mV to 0.016 mV, each step a fresh run, so the figure carries the DAC's top-plate attenuation at the corner, the preamplifier's own input capacitance and the charge of the top-plate switches. A second ``latch`` in the same runs, driven through 100 kohm at the preamplifier's output common mode, gives the latch's own offset. The testbench keeps 0.2 ns time points through each decision (see Decision time step).
 
-The mismatch record of the offset is not run yet.
+The record of 30 fixed-seed samples at each corner is in the Comparator mismatch record, made by ``make offset``. Its sigma is held to the 1.5 mV of the plan by the row ``offset_sigma`` of the offset configuration in ``tb/``, which CI does not run. The run took 69 CPU-minutes on three cores (23 minutes of wall time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - offset sigma at the converter input, 30 samples (mV, limit 1.5)
+     - 0.787
+     - 0.756
+     - 0.844
+   * - latch alone, sigma at its input, 30 samples (mV)
+     - 1.625
+     - 1.426
+     - 2.420
+   * - latch share at the converter input, latch sigma / (gain x attenuation) (mV)
+     - 0.187
+     - 0.150
+     - 0.305
+
+The gain in the last row is the ``preamp`` gain at the corner without mismatch (11.4, 11.8 and 11.2). The latch's share stays below a third of the plan's 1.5 mV at every corner. Against a third of the measured total it holds at tt and ss_cold, and at ff_hot it is 0.305 mV against 0.281 mV, 36% of the total rather than 33%.
 
 Results
 -------
