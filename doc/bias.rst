@@ -128,4 +128,6 @@ At tt the cell draws 24.8 uW against 11 uW in the power budget, 22.4 uW of it fr
 
 An operating point of the cell alone with ``vref`` at 1.2 V (run by hand, not kept as a testbench) gave ``vcm`` from 0.948 V to 0.964 V over tt, ss_cold and ff_hot, tt at -40 C and 105 C, the crossings ss at 105 C and 1.62 V, ff at -40 C and 1.98 V, ff at 105 C and 1.62 V, and the passives against the transistors (ss_cold with low resistance, ff_hot with high resistance). ``gp`` was lowest, 0.24 V, at ss_cold with low resistance.
 
+The planted fault ``tests/faults/bias_startup_open.patch`` leaves the drain of the start-up device M20 on a net of its own. The core then stays in its zero-current state at tt, ss_cold and ff_hot, and ``bias_startup`` prints ``settle_us = 6`` at each (``signoff run signoff/sar_adc.toml --only faults``, which also ran the clean rows, and hand runs of the testbench on the patched netlist).
+
 Not yet run: mismatch, and the crossings on ``bias_startup`` itself.
