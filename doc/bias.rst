@@ -130,4 +130,6 @@ An operating point of the cell alone with ``vref`` at 1.2 V (run by hand, not ke
 
 The planted fault ``tests/faults/bias_startup_open.patch`` leaves the drain of the start-up device M20 on a net of its own. The core then stays in its zero-current state at tt, ss_cold and ff_hot, and ``bias_startup`` prints ``settle_us = 6`` at each (``signoff run signoff/sar_adc.toml --only faults``, which also ran the clean rows, and hand runs of the testbench on the patched netlist).
 
-Not yet run: mismatch, and the crossings on ``bias_startup`` itself.
+``bias_startup`` was also run once at three crossings with ``signoff sim signoff/sar_adc.toml bias_startup --corner C --at X --out build/crossing``: ss at 105 C and 1.62 V gave ``settle_us`` of 0.63 us, ``vcm`` of 0.954 V and a recovery of 205 ns, ff at -40 C and 1.98 V gave 0.43 us, 0.956 V and 69 ns, and ff at 105 C and 1.62 V gave 0.51 us, 0.950 V and 184 ns.
+
+Not yet run: mismatch, and the passives against the transistors on ``bias_startup``.

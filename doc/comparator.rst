@@ -192,4 +192,6 @@ The settling figure is ln(1000) time constants of the ``.ac`` bandwidth, which i
 
 The ``preamp`` testbench drives ``vbn`` from ``bias``, centres the input on the bias cell's own ``vcm`` through 100 ohm, and loads the outputs with the latch in precharge. Its tail current is read from a meter on the preamplifier's own supply. The gain and bandwidth come from ``.ac``, and the input capacitance from the current into one input under a differential drive at 1 MHz.
 
-Not yet run: the crossings outside the three corners on these testbenches, and the noise of the latch.
+``preamp`` was also run once at three crossings (``signoff sim ... preamp --corner C --at X``). At ss, 105 C and 1.62 V the output common mode is 0.90 V, the gain 21.3 dB and the settling 30.4 ns, the tightest case against the 31 ns budget. At ff, -40 C and 1.98 V the figures are 1.53 V, 20.6 dB and 17.9 ns, and at ff, 105 C and 1.62 V they are 0.94 V, 20.7 dB and 21.6 ns.
+
+Not yet run: ``comparator_offset`` at the crossings, the passives against the transistors, and the noise of the latch.
