@@ -9,36 +9,38 @@ sar_adc is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 (sky130A) 
  vcm ──┘             MIM units)        │ latch_clk      │
    ▲                    ▲  72 driver gates              ▼
    │                    └───────────────────────── sar_logic ── data[9:0], valid
- bias ── vbp ── preamp tail                            ▲
+ bias ── vbn ── preamp tail                            ▲
    ▲                                                   │
   pd ────────────────────────────────────────────── clk, pd
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is extracted yet), from the runs listed in the Run record in `doc/`: the first whole `signoff run` of `signoff/sar_adc.toml`, and a `signoff sim` of `conversion_gates` at tt. The model, the drawn DAC and the logic's flow are not built yet, so their rows stand open in `signoff/pending`.
+The transistor rows below come from one `bash .ci/run` on a clean clone of this commit's code, with an empty HOME: its whole `signoff run` of `signoff/sar_adc.toml` and `signoff/cdac.toml`. Every converter run simulates the DAC core (`cdac`) as drawn in Magic and extracted (capacitance only), and the other analog blocks and the logic's port buffers as schematic netlists. The model, the logic's bench and its flow are not built yet, so their rows stand open in `signoff/pending`.
 
 | Row | Figure | Worst | Limit | Source |
 |---|---|---|---|---|
-| `function_typical` | `conversion_gates.error_lsb`, tt | 1 LSB | 2 LSB | schematic, logic as transistors |
-| `dc_levels` | `conversion.error_lsb`, tt, ss_cold, ff_hot | 0 LSB | 2 LSB | schematic, logic co-simulated |
-| `dc_levels_mismatch` | `conversion.error_lsb`, 3 seeds a corner | 4 LSB (ff_hot, seed 2) | 4 LSB | schematic, logic co-simulated |
-| `wake` | `conversion.wake_us` | 2.04 us | 3 us | schematic, logic co-simulated |
-| `power` | `conversion_gates.power_uw`, tt | 66.2 uW | 180 uW | schematic, logic as transistors |
-| `pd_current` | `pd_current.ipd_na`, ff_hot | 1.1 nA | 200 nA (stretch 50 nA) | schematic, logic co-simulated |
-| `bias_startup` | `bias_startup.settle_us` | 0.50 us | 1.0 us | schematic |
-| `cosim_clean`, `cosim_clean_pd` | `cosim_unknowns` | 0 | 0 | schematic, logic co-simulated |
+| `function_typical` | `conversion_gates.error_lsb`, tt | 0 LSB | 2 LSB | extracted DAC, other blocks schematic, logic as transistors |
+| `dc_levels` | `conversion.error_lsb`, tt, ss_cold, ff_hot | 0 LSB | 2 LSB | extracted DAC, other blocks schematic, logic co-simulated |
+| `dc_levels_mismatch` | `conversion.error_lsb`, 3 seeds a corner | 1 LSB | 4 LSB | extracted DAC, other blocks schematic, logic co-simulated |
+| `wake` | `conversion.wake_us` | 2.04 us | 3 us | extracted DAC, other blocks schematic, logic co-simulated |
+| `power` | `conversion_gates.power_uw`, tt | 85.1 uW | 180 uW | extracted DAC, other blocks schematic, logic as transistors |
+| `pd_current` | `pd_current.ipd_na`, ff_hot | 1.0 nA | 200 nA (stretch 50 nA) | extracted DAC, other blocks schematic, logic co-simulated |
+| `bias_startup` | `bias_startup.settle_us` | 0.62 us (ss_cold) | 1.0 us | schematic |
+| `cosim_clean`, `cosim_clean_pd` | `cosim_unknowns` | 0 | 0 | extracted DAC, other blocks schematic, logic co-simulated |
+| `cdac` drawn | DRC (Magic, KLayout), LVS | 0 errors, match | 0, match | layout |
+| `dac_step_error` (`signoff/cdac.toml`) | `dac_nodes.step_error_lsb` | -0.032 LSB (ff_hot) | +/-0.1 LSB | extracted DAC |
 | `sndr`, `enob`, `dnl`, `missing_codes`, `model_agreement` | | not built | | model |
 | `logic_bench`, `reset_unknowns`, slacks, `route_violations` | | not built | | logic bench and flow |
 
-The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions.
+The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions. The drawn `cdac` covers 17,610 um2 (109.0 um x 161.5 um). Per-corner figures, mismatch samples and the cost of every run are in the Run record in `doc/`.
 
 ## Blocks
 
 | Block | Cell | Source |
 |---|---|---|
 | sampler | `sampler` | xschem, `xschem/sampler.sch`, typed out by `scripts/sampler_sch.py` |
-| capacitor DAC | `cdac` | SPICE, `cells/cdac.spice`, typed out by `scripts/cdac.py` |
+| capacitor DAC | `cdac` | SPICE, `cells/cdac.spice`, typed out by `scripts/cdac.py`; layout drawn by the Magic script `layout/cdac.tcl` (picture `doc/cdac_layout.png`, made by `scripts/layout_png.py`) |
 | preamplifier | `preamp` | xschem, `xschem/preamp.sch` |
 | latch | `latch` | xschem, `xschem/latch.sch` |
 | bias | `bias` | xschem, `xschem/bias.sch` |
@@ -67,7 +69,7 @@ Each block has its own page in `doc/` (Sampler and capacitor DAC, Comparator, Bi
 
 ## Tools
 
-The project needs the `signoff` command, ngspice 45 with `d_cosim` and its Icarus interface, xschem, Yosys with `read_slang`, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every configuration in `signoff/`, and only its last line `SIGNOFF PASS` is signed off. Rows not met yet, and parts not built yet, stand in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
+The project needs the `signoff` command, ngspice 45 with `d_cosim` and its Icarus interface, xschem, Yosys with `read_slang`, Icarus Verilog, Magic, KLayout (and its Python module under `$PYTHON_EXE` for the layout picture) and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every configuration in `signoff/`, and only its last line `SIGNOFF PASS` is signed off. Rows not met yet, and parts not built yet, stand in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
 
 ## Commands
 
@@ -75,5 +77,8 @@ The project needs the `signoff` command, ngspice 45 with `d_cosim` and its Icaru
 |---|---|
 | `make convert` | the main job: builds everything, then converts the eight levels from power-down at the typical corner (`signoff sim signoff/sar_adc.toml conversion --corner tt --samples 0`) |
 | `make test` | builds, then runs the project's own tests (`python3 -m pytest -q tests`) |
-| `make all` | netlists the schematics, types out the DAC, synthesises the logic and builds both of its views |
+| `make all` | netlists the schematics, types out the DAC, draws its layout, synthesises the logic and builds both of its views |
+| `make offset` | comparator offset through the DAC's top plates, 30 fixed seeds at each of tt, ss_cold and ff_hot (outside CI) |
+| `make crossings`, `make fullscale` | the blocks' short testbenches at the crossings of the corners, and the conversion of alternating full-scale inputs (outside CI) |
+| `make time_step` | both converter decks at half of every time step, with the latch clock checked against the decision windows (outside CI) |
 | `bash .ci/run` | builds everything, runs the tests and `signoff run` on each configuration, and prints `signoff/pending` |
