@@ -1,7 +1,7 @@
 Run record
 ==========
 
-Figures of the converter benches and the cost of every run, from the schematic netlists (no layout is extracted yet). Each bench ran under ``signoff sim`` at one corner, with ``/usr/bin/time -v`` around it for its CPU time and peak memory, unless the row says otherwise. ngspice runs on one thread, so CPU time is that thread's.
+Figures of the converter benches and the cost of every run. The figures below come from one ``bash .ci/run`` on a clean clone of the commit that joined the second comparator, the drawn DAC and the decision windows (``int`` at 62695cb), with an empty HOME and ``SIGNOFF_JOBS=4`` on 8 cores while three other simulations shared the machine. Every converter run there simulates ``cdac`` as drawn and extracted with capacitance only (the run's ``cells.spice`` holds its 1,220 extracted capacitors), and the other analog blocks and the logic's port buffers as schematic netlists. signoff's own table of values labels these rows ``schematic``, after the blocks that are not drawn. ngspice runs on one thread, so CPU time is that thread's.
 
 Converter figures
 -----------------
@@ -19,25 +19,30 @@ Converter figures
      - 0
      - 0
      - 2
-   * - ``conversion.error_lsb``, 3 mismatch samples
-     - 1, 2, 2
-     - 1, 2, 2
-     - 2, 4, 2
+   * - ``conversion.error_lsb``, seeds 1, 2, 3
+     - 0, 1, 1
+     - 0, 1, 0
+     - 0, 1, 1
      - 4
    * - ``conversion.wake_us``
      - 2.036
-     - 2.037
+     - 2.036
      - 2.036
      - 3
-   * - ``conversion.top_min_v`` (V)
-     - 0.119
-     - -0.031
-     - 0.176
+   * - ``conversion.top_min_v`` (V), from the first sampling instant
+     - 0.522
+     - 0.418
+     - 0.571
      - none
-   * - ``conversion.tail_vsd_min_v`` (V)
-     - 0.595
-     - 0.229
-     - 0.650
+   * - ``conversion.top_max_v`` (V), from the release
+     - 1.402
+     - 1.422
+     - 1.382
+     - none
+   * - ``conversion.tail_vds_min_v`` (V)
+     - 0.187
+     - 0.083
+     - 0.263
      - none
    * - ``conversion.cosim_unknowns``
      - 0
@@ -47,7 +52,7 @@ Converter figures
    * - ``pd_current.ipd_na``
      -
      -
-     - 1.14
+     - 1.00
      - 200 (stretch 50)
    * - ``pd_current.cosim_unknowns``
      -
@@ -55,107 +60,78 @@ Converter figures
      - 0
      - 0
    * - ``bias_startup.settle_us``
-     - 0.43
-     - 0.50
-     - 0.40
+     - 0.52
+     - 0.62
+     - 0.48
      - 1.0
+   * - ``bias_startup.vcm_v`` (V)
+     - 0.955
+     - 0.960
+     - 0.951
+     - 0.9 to 1.0 (the plan)
    * - ``conversion_gates.error_lsb``
-     - 1
+     - 0
      -
      -
      - 2
    * - ``conversion_gates.power_uw``
-     - 66.2
+     - 85.1
      -
      -
      - 180
+   * - ``dac_nodes.step_error_lsb`` (``signoff/cdac.toml``)
+     - -0.020
+     - -0.020
+     - -0.032
+     - +/-0.1
 
-The nominal and mismatch conversion figures and the power-down and start-up figures come from the first whole ``signoff run`` of the configuration. The ``conversion_gates`` figures come from a ``signoff sim`` run at tt after that run, whose power measure had named unsaved nodes. In the gate view four levels read one code high and four one code low (41, 150, 260, 425, 598, 763, 873, 982), where the co-simulated view reads every level exactly, so the last decision differs between the two views by the logic's real gate delays or the 1 ns time step. The error stays within the 2 LSB of ``function_typical``. The mismatch samples are pure offsets: every level of a sample moves by the same 2 to 4 codes, which points at the comparator's offset under mismatch rather than at the DAC. Sample 2 at ff_hot sits exactly at the 4 LSB limit.
-
-``top_min_v`` is taken from the first sampling instant on. Its ss_cold minimum is a 31 mV dip of the N-side plate for a few nanoseconds at the reset of the lowest level, while the pull-downs act before the slower pull-ups, and the top-plate switches then have 31 mV of gate drive. Before the first track after wake-up the top plates float, and at ss_cold they start the track about 0.45 V below ``avss``, the level left by the start of the run, and reach ``vcm`` within a few nanoseconds of ``tsmp`` rising.
+Each mismatch sample that missed a level by 1 LSB read every level one code low, a pure offset. In power-down the top plates sit 0.4 mV above ``avss`` (``pd_current``). ``tail_vds_min_v`` is a dip of a few nanoseconds at each bottom-plate reset.
 
 Cost of each run
 ----------------
 
+CPU time and peak memory of every ngspice run of that CI run, read from ``/proc`` every 2 s while it ran, so each CPU time may be short by up to 2 s.
+
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Corner
-     - CPU time
+   * - Runs
+     - Count
+     - CPU time each
      - Peak memory
-     - Target (CPU)
-   * - ``conversion`` (KLU)
-     - ss_cold
-     - 188 s
-     - 530 MB
-     - 5 min
-   * - ``conversion`` (KLU)
-     - tt
-     - 210 s (ngspice alone, by hand)
-     - 529 MB
-     - 5 min
-   * - ``conversion`` (sparse 1.3)
-     - tt, ss_cold, ff_hot
-     - 318 s, 314 s, 296 s
-     - 528 MB
-     - 5 min
-   * - ``conversion_gates``
-     - tt
-     - 769 s
-     - 1.74 GB
-     - 20 min
-   * - ``pd_current`` (KLU)
-     - ff_hot
-     - 39 s
-     - 522 MB
-     - 1 min
-   * - ``bias_startup``
-     - ss_cold
-     - 2.5 s
-     - 104 MB
-     - 1 min
-   * - ``sampler_ron``
-     - tt, ss_cold, ff_hot
-     - 2.3 s, 2.1 s, 1.9 s
-     - 104 MB
-     - 3 min
-   * - ``dac_nodes``
-     - tt, ss_cold, ff_hot
-     - 8.2 s, 8.6 s, 6.8 s
-     - 418 MB
-     - 3 min
-   * - ``preamp``
-     - each
-     - 1.2 to 1.5 s
-     - 104 MB
-     - 3 min
-   * - ``comparator_offset``
-     - each
-     - 40 to 43 s
-     - 110 MB
-     - 3 min
-   * - ``logic_cosim``
-     - tt
-     - 75 s
-     - 388 MB
-     - 3 min
-   * - ``logic_gates`` (2.5 us)
-     - tt
-     - 199 s
-     - 1.57 GB
-     - none
+   * - ``conversion``, nominal
+     - 3
+     - 454 to 468 s
+     - 542 MB
+   * - ``conversion``, mismatch samples
+     - 9
+     - 337 to 440 s
+     - 542 MB
+   * - ``conversion_gates``, tt
+     - 1
+     - 1,095 s
+     - 1.72 GB
+   * - ``pd_current``, ff_hot
+     - 1
+     - 62 s
+     - 538 MB
+   * - ``bias_startup``, clean and with the planted fault
+     - 6
+     - 1 to 2 s
+     - 42 MB
+   * - ``dac_nodes`` on the extracted DAC (``signoff/cdac.toml``)
+     - 3
+     - 15 to 17 s
+     - 429 MB
 
-The block decks' figures were taken by the same ``time -v`` wrapper on their first cuts. Moving the converter benches from ngspice's default sparse solver to KLU cut their CPU time by a third with the same codes and figures at tt, and that was the only speed-up tried.
+The ngspice runs add up to 6,028 s. The whole ``.ci/run`` took 27 min 39 s of wall time and 6,102 s (102 CPU-minutes) of user and system time, build, tests, Magic, KLayout and Netgen included, against the 180 CPU-minutes of the plan (Budgets). The nominal conversions ran beside ``conversion_gates`` and the other simulations and took about a third longer than the same deck alone (363 s each for four runs at ff_hot, ``signoff sim`` at ``-j 4``). The tests passed (87), ``signoff run signoff/cdac.toml`` ended ``SIGNOFF PASS`` and ``signoff run signoff/sar_adc.toml`` ended ``SIGNOFF OPEN``, with only the model, logic-bench and flow rows open.
 
-The first whole ``signoff run`` (``-j 4``, 8 cores) took 16 min 12 s of wall time and 3,714 s (62 min) of CPU, 1.74 GB at its peak. Its 16 converter runs were 3 nominal and 9 mismatch ``conversion``, one ``conversion_gates``, one ``pd_current`` and three ``bias_startup``, with the converter decks on KLU. Against the plan's ceiling of 180 CPU-minutes for the whole of CI, these rows now take about 62 CPU-minutes, and the model, logic, flow, drawn DAC and planted faults are not built yet.
+The CI run before it, on the same code with the converter time-outs still at 8 minutes, lost three ``conversion`` runs to the time-out while the machine was shared, so every converter bench now has a time-out of about three times its CPU time (``conversion`` 20 minutes, ``conversion_gates`` 45, ``pd_current`` 10).
 
-The whole of ``.ci/run`` on a clean clone is recorded under CI below.
+First landing
+-------------
 
-CI
---
-
-``bash .ci/run`` on a clean clone of this commit's parent, with an empty HOME, on 8 cores (``signoff run -j 8``), took 13 min 19 s of wall time and 3,695 s (62 min) of CPU, build and tests included. The 43 tests passed, and ``signoff run`` ended ``SIGNOFF OPEN`` with 9 of 21 rows met: ``function_typical`` (1 LSB), ``dc_levels`` (0 LSB), ``dc_levels_mismatch`` (4 LSB at ff_hot, seed 2), ``wake`` (2.04 us), ``power`` (66.2 uW), ``pd_current`` (1.1 nA), ``bias_startup`` (0.50 us), ``cosim_clean`` and ``cosim_clean_pd`` (0). The other 12 rows stand in ``signoff/pending``. On 2 cores the same 62 CPU-minutes would take at least 31 minutes, against the 120 minutes that CI has.
+The first landing ran the same benches with the first comparator (pfet_01v8_lvt preamplifier pair, PMOS-input StrongARM, ``vcm`` near 0.65 V), the DAC as a schematic with estimated wire loads, and a 1 ns time step. Its CI run on 8 cores took 13 min 19 s and 3,695 s of CPU. Its figures were 1 LSB for ``function_typical``, 0 LSB for ``dc_levels``, 4 LSB at ff_hot seed 2 for ``dc_levels_mismatch``, 2.04 us for ``wake``, 66.2 uW for ``power``, 1.1 nA for ``pd_current`` and 0.50 us for ``bias_startup``. Alone, a ``conversion`` run took 188 to 210 s on KLU (530 MB), ``conversion_gates`` 769 s (1.74 GB), ``pd_current`` 39 s, ``sampler_ron`` about 2 s, ``dac_nodes`` 7 to 9 s, ``preamp`` about 1.5 s, ``comparator_offset`` 40 to 43 s and ``logic_cosim`` 75 s.
 
 Decision time step
 ------------------
