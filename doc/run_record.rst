@@ -1,7 +1,7 @@
 Run record
 ==========
 
-Figures of the converter benches and the cost of every run. The figures below come from one ``bash .ci/run`` on a clean clone of the commit that joined the second comparator, the drawn DAC and the decision windows (``int`` at 62695cb), with an empty HOME and ``SIGNOFF_JOBS=4`` on 8 cores while three other simulations shared the machine. Every converter run there simulates ``cdac`` as drawn and extracted with capacitance only (the run's ``cells.spice`` holds its 1,220 extracted capacitors), and the other analog blocks and the logic's port buffers as schematic netlists. signoff's own table of values labels these rows ``schematic``, after the blocks that are not drawn. ngspice runs on one thread, so CPU time is that thread's.
+Figures of the converter benches and the cost of every run. The figures below come from one ``bash .ci/run`` on a clean clone of the commit that joined the second comparator, the drawn DAC and the decision windows (62695cb), with an empty HOME and ``SIGNOFF_JOBS=4`` on 8 cores while three other simulations shared the machine. Every converter run there simulates ``cdac`` as drawn and extracted with capacitance only (the run's ``cells.spice`` holds its 1,220 extracted capacitors), and the other analog blocks and the logic's port buffers as schematic netlists. signoff's own table of values labels these rows ``schematic``, after the blocks that are not drawn. ngspice runs on one thread, so CPU time is that thread's.
 
 Converter figures
 -----------------
@@ -124,7 +124,7 @@ CPU time and peak memory of every ngspice run of that CI run, read from ``/proc`
      - 15 to 17 s
      - 429 MB
 
-The ngspice runs add up to 6,028 s. The whole ``.ci/run`` took 27 min 39 s of wall time and 6,102 s (102 CPU-minutes) of user and system time, build, tests, Magic, KLayout and Netgen included, against the 180 CPU-minutes of the plan (Budgets). The nominal conversions ran beside ``conversion_gates`` and the other simulations and took about a third longer than the same deck alone (363 s each for four runs at ff_hot, ``signoff sim`` at ``-j 4``). The tests passed (87), ``signoff run signoff/cdac.toml`` ended ``SIGNOFF PASS`` and ``signoff run signoff/sar_adc.toml`` ended ``SIGNOFF OPEN``, with only the model, logic-bench and flow rows open.
+The ngspice runs add up to 6,028 s. The whole ``.ci/run`` took 27 min 39 s of wall time and 6,102 s (102 CPU-minutes) of user and system time, build, tests, Magic, KLayout and Netgen included, against the 180 CPU-minutes of the plan (Budgets). The nominal conversions ran beside ``conversion_gates`` and up to six other simulations and took about a quarter longer than the same deck in a lighter load (363 s each for the four runs at ff_hot of ``signoff sim signoff/sar_adc.toml conversion --corner ff_hot -j 4``). The tests passed (87), ``signoff run signoff/cdac.toml`` ended ``SIGNOFF PASS`` and ``signoff run signoff/sar_adc.toml`` ended ``SIGNOFF OPEN``, with only the model, logic-bench and flow rows open.
 
 The CI run before it, on the same code with the converter time-outs still at 8 minutes, lost three ``conversion`` runs to the time-out while the machine was shared, so every converter bench now has a time-out of about three times its CPU time (``conversion`` 20 minutes, ``conversion_gates`` 45, ``pd_current`` 10).
 
