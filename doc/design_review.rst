@@ -95,7 +95,7 @@ The plan was read against the specification before any circuit was built, again 
    * - R17
      - Units of one group sharing a met3 plate put the top-plate strap over gaps of the group's own net, so the mid-scale code gains about 2 fF, 0.74 LSB at tt and 0.98 LSB at ff_hot before any mismatch.
      - serious
-     - Every active unit on its own met3 plate with the same tap and strap, at one pitch of about 2.5 um.
+     - Every active unit on its own met3 plate with the same tap and strap, at one pitch, which the tap's rules set at 2.95 um (note Bottom-plate tap at the planned unit pitch), over a shielding avss plane.
      - DAC deck's step per bit on the extracted netlist at every corner (row of `signoff/cdac.toml`); `linearity` (not built yet)
    * - R18
      - Top plates float in power-down and start the first track about 0.45 V below `avss` at ss_cold, and a `top_min_v` taken from the release would start at its own limit.
