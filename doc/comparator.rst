@@ -66,13 +66,13 @@ Latch
      - Reason
    * - input pair, nfet_01v8
      - W = 8 um (2 fingers), L = 1 um
-     - 8 um2 each; with the cross-coupled nfets at 1.2 um2 the latch alone has 1.4 mV to 2.4 mV of sigma, 0.13 mV to 0.22 mV after the preamplifier's gain
+     - 8 um2 each; a larger pair loads the preamplifier in precharge (12 um by 1 um took its settling at ss, 105 C and 1.62 V from 30.4 ns to 36.3 ns)
    * - cross-coupled nfets
      - W = 4 um, L = 0.3 um
-     - larger than minimum for their share of the offset
+     - larger than minimum for their share of the offset; 0.5 um long cut the latch's sigma by only 2% and slowed its resolution at ss_cold from 2.9 ns to 4.0 ns
    * - cross-coupled pfets
-     - W = 2 um, L = 0.15 um
-     - longer pfets raised the offset: with a smaller input pair, 4/0.5 um pfets took the latch's sigma from 4.7 mV to 7.1 mV (20 samples, hand runs of the latch alone)
+     - W = 4 um, L = 0.3 um
+     - at 2/0.15 um they set most of the latch's offset at ff_hot (see Latch share of the offset)
    * - precharge pfets
      - W = 1 um, L = 0.15 um
      - on ``oa``, ``ob`` and the pair's drains

@@ -30,7 +30,7 @@ The input is sampled on the bottom plates of two arrays of 512 unit capacitors, 
      - 1
      - ``vref``, never switched
 
-While tracking, ``sampler`` connects every bottom-plate node of a side to its input through a CMOS transmission gate, and holds both top plates at ``vcm`` with a short between them. The top-plate switches open first, on the falling edge of ``tsmp``, which sets the sampling instant. The input gates open when ``smp`` falls, one gate later, and half a clock cycle after the sampling instant the bottom plates are driven to the split reset state by ``cdac``. During conversion each node is driven by its own pull-up to ``vref`` (gate ``up_b_*``, active low) and pull-down to ``avss`` (gate ``down_*``, active high).
+While tracking, ``sampler`` connects every bottom-plate node of a side to its input through a CMOS transmission gate, and holds both top plates at ``vcm`` with a short between them. The top-plate switches open first, on the falling edge of ``tsmp``, which sets the sampling instant. The input gates open when ``smp`` falls, one gate later, and half a clock cycle after the sampling instant the bottom plates are driven to the split reset state by ``cdac``. The input gates are driven inside the cell, the nfets from ``gate_n`` and the pfets from ``gate_p``, each the output of an inverter on ``avdd`` (see Start of a track). During conversion each node is driven by its own pull-up to ``vref`` (gate ``up_b_*``, active low) and pull-down to ``avss`` (gate ``down_*``, active high).
 
 Outside a conversion ``tsmp`` stays high, so the top plates sit on ``vcm``. In power-down the bias holds ``vcm`` at ``avss``, so both top plates are held at ``avss`` like the bottom plates, and no plate floats. After the release the input gates track the input through the 16-cycle wait, while ``vcm`` comes up with the plates on it, so the first track of a burst starts with the bottom plates already on the input and no plate jumps by the input's common mode (see First track after wake-up).
 
@@ -39,6 +39,13 @@ The transmission gates are built from unit legs of ``nfet_01v8_lvt`` (W = 2 um, 
 The top-plate switches are transmission gates of ``nfet_01v8_lvt`` and ``pfet_01v8_lvt``, one from each top plate to ``vcm`` and one across the plates. With ``vcm`` at 0.95 V an nfet whose gate is at 1.62 V has 0.67 V of gate drive against a threshold that body effect raises to about 0.66 V at ss_cold, so a standard or lvt nfet alone does not conduct there, and the pfets carry the current at ss_cold. The pfets are 1 um long, because at ff_hot and the 1.62 V crossing an off 0.35 um pfet_01v8_lvt with a plate 70 mV below its gate leaks about 0.4 uA per 10 um, and 1 um cuts that by a factor of about 100 (hand operating points, not kept). Their gates come from an inverter on ``avdd`` inside the cell (``tsmp_b``), which keeps the sampler's ports unchanged. In the off state every device sees at least 0.35 V of reverse gate drive, because the plates stay between 0.33 V and 1.47 V, so the switches hold the plates through the ten decisions.
 
 The switches are kept small although the excursion of the plates at the start of a track would call for large ones, because the channel charge that they release at the sampling instant divides between the two plates by the impedance behind each plate, which includes the on-resistance of the input gates and so depends on the input. A short of 40 um by 1 um read the outer levels 1 LSB wide of their codes at tt (see Top-plate switch charge).
+
+Start of a track
+~~~~~~~~~~~~~~~~
+
+At the start of a track the bottom plates of a side move from the state that the last conversion left, whose mean is the last sample, to the new input. An input that swings from one end of full scale to the other between two samples moves them by up to 1.2 V, and a plate on 9.2 kohm to ``vcm`` at ss_cold follows the attenuated step almost in full if the input gates close in a nanosecond. The inverters that drive the input gates are therefore weak on the edge that closes the gates and strong on the edge that opens them. ``gate_n`` rises through a pfet_01v8 of 0.42 um by 1 um and ``gate_p`` falls through an nfet_01v8 of 0.42 um by 4 um, so the gates reach 90% of their swing 55 ns to 100 ns after ``tsmp`` rises, and a node moves only as fast as its gate lets it while the top-plate switches hold the plates. At the sampling instant ``smp`` and ``smp_b`` switch strong devices, and both gates are 90% off within 1.9 ns of the falling edge of ``tsmp`` at every corner, sooner than the kit buffers on 0.7 pF and 1 pF of lvt gates turned them off before.
+
+A node that falls to a low input conducts through its nfet as soon as ``gate_n`` passes a threshold, while a node that rises to a high input waits for ``gate_p`` to fall below the input by a threshold. The falling side of a swing therefore moves first and the rising side follows, and the top plates' common mode dips by up to about 0.3 V and returns through the switches to ``vcm`` and the bias's follower well before the sampling instant. The strong pull-up of ``gate_p`` is 0.5 um long because a 0.15 um device leaked enough at 105 C to hold ``gate_p`` 86 mV above ``avss`` against the weak pull-down (hand run of the testbench below, not kept).
 
 The pull-ups are minimum-length ``pfet_01v8`` devices with their wells on ``vref``. Their gates swing from ``dvdd`` to ``avss``, so at ss_cold they have only about 0.2 V of overdrive. A well on ``avdd`` would add body effect and roughly halve that overdrive. The pull-downs see the full ``dvdd`` gate drive and are far stronger per micrometre.
 
@@ -133,6 +140,18 @@ Sizes
    * - ``tsmp_b`` inverter
      - pfet_01v8 8/0.5, nfet_01v8 4/0.15
      - drives about 0.25 pF of pfet gates; L = 0.5 um holds its leakage in power-down, when ``tsmp`` is high
+   * - ``gate_n`` driver, pull-up
+     - pfet_01v8 0.42/1
+     - weak, so the nfets of the input gates turn on over tens of nanoseconds
+   * - ``gate_n`` driver, pull-down
+     - nfet_01v8 6/0.15
+     - turns the nfets off within about 1 ns of ``tsmp`` at ss_cold
+   * - ``gate_p`` driver, pull-up
+     - pfet_01v8 24/0.5
+     - turns the pfets off within 2 ns of ``tsmp`` at ss_cold; L = 0.5 um against its leakage into ``gate_p`` at 105 C
+   * - ``gate_p`` driver, pull-down
+     - nfet_01v8 0.42/4
+     - weak, and still brings ``gate_p`` within 2 mV of ``avss`` by the sampling instant at ss, 105 C and 1.62 V
    * - pull-up
      - pfet_01v8, W = units/16 um (8 um on 128 units), 0.42 um at least, L = 0.15 um
      - bit-8 half settles in under 10 ns at ss_cold, against 31 ns
@@ -143,10 +162,10 @@ Sizes
      - 8 x nfet_01v8 20/10
      - about 13 pF, holds ``vref`` through the bit-8 charge
    * - wire loads
-     - 20 fF on each input, 5 fF on ``vcm``
+     - 20 fF on each input and on ``gate_n`` and ``gate_p``, 5 fF on ``vcm``
      - estimates in ``sampler``; the DAC's wiring comes from its extracted layout
 
-The gate loads that the logic drives are largest on the sampler. ``smp`` carries 160 um and ``smp_b`` 320 um of lvt gate width in all, about 0.7 pF and 1 pF. In ``dac_nodes`` a ``sky130_fd_sc_hd__buf_2`` takes ``smp`` from 1.5 V to 0.2 V in 0.9 ns at tt, and ``smp_b`` from 0.2 V to 1.4 V in 2.5 ns at ss_cold.
+The input gates carry 160 um of lvt gate width on ``gate_n`` and 320 um on ``gate_p``, about 0.7 pF and 1 pF, which the drivers inside the cell switch. The logic's ``smp`` and ``smp_b`` drive only the drivers' gates, about 0.1 pF and 20 fF.
 
 The even-part bound of the Capacitor array section in the architecture is stated for one resistance in series with the whole 1.35 pF side. Because every node of 16 units or more has the same time constant, the 128-unit node alone is held to that bound here, which leaves a margin of about a factor of 4.
 
@@ -327,10 +346,10 @@ The same testbench then holds ``vcm`` at 0.955 V with both top plates on meters.
 
 At ff_hot 0.023 nA over ten decisions (625 ns) moves 0.014 fC, about 0.004 LSB on a top plate.
 
-Top plates in the converter (``conversion``)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Start of a track (``sampler_track``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``conversion`` prints the lowest top plate from the first sampling instant after the release, which it finds as the first falling edge of ``tsmp`` after ``pd`` falls, and the highest top plate from the release on, so that the start of every track, the first included, is covered. Runs: ``signoff sim signoff/sar_adc.toml conversion --corner tt,ss_cold,ff_hot --samples 0``.
+The testbench holds side P's bottom plates on ``avss`` and side N's on ``vref`` through the DAC's own pull-downs and pull-ups, as a conversion of an input at the low end of full scale leaves them, and samples on the top plates at 250 ns. At 300 ns it turns the drivers off and starts a track of 281 ns at the centre of code 1019, all controls through kit buffers, the input through 100 ohm and the top plates loaded by the comparator. It prints the highest and lowest plate through the track, the time from the rising edge of ``tsmp`` until ``gate_n`` is 90% on and ``gate_p`` 90% on, the time from its falling edge until each is 90% off, and, 1 ns before the sampling instant, the distance of each gate from its rail, the largest distance of the 128-unit nodes and the LSB unit from their input, and the top plates against each other and their common mode against ``vcm``. Runs: ``signoff sim signoff/sar_adc.toml sampler_track --corner tt,ss_cold,ff_hot --samples 0``, with the extracted DAC. The earlier figures come from the same testbench on the sampler before its gate drivers, whose input gates were driven straight by the logic's buffers (hand runs, not kept).
 
 .. list-table::
    :header-rows: 1
@@ -339,24 +358,61 @@ Top plates in the converter (``conversion``)
      - tt
      - ss_cold
      - ff_hot
-   * - first sampling instant (us)
-     - 1.480
-     - 1.480
-     - 1.480
-   * - ``top_min_v`` (V)
-     - 0.471
-     - 0.328
-     - 0.525
-   * - ``top_max_v`` (V)
-     - 1.452
-     - 1.463
-     - 1.441
-   * - ``avdd`` (V)
-     - 1.80
-     - 1.62
-     - 1.98
+   * - highest plate (V)
+     - 0.974
+     - 1.267
+     - 0.983
+   * - highest plate, earlier drive (V)
+     - 1.175
+     - 1.523
+     - 1.054
+   * - ``avdd`` less the highest plate (V)
+     - 0.826
+     - 0.353
+     - 0.997
+   * - lowest plate (V)
+     - 0.625
+     - 0.753
+     - 0.608
+   * - lowest plate, earlier drive (V)
+     - 0.758
+     - 0.638
+     - 0.846
+   * - ``gate_n`` and ``gate_p`` 90% on (ns)
+     - 66.9, 57.2
+     - 98.2, 55.8
+     - 54.7, 61.7
+   * - ``gate_n`` and ``gate_p`` 90% off after ``tsmp`` (ns)
+     - 0.81, 1.40
+     - 1.05, 1.90
+     - 0.80, 1.23
+   * - the same, earlier drive (ns)
+     - 1.78, 3.05
+     - 1.95, 4.87
+     - 1.73, 2.82
+   * - gates from their rails before sampling (mV)
+     - 0.01, 0.01
+     - 0.05, 0.01
+     - 0.03, 0.03
+   * - tracking error before sampling (LSB)
+     - 0.00002
+     - 0.0004
+     - 0.00001
+   * - top plates' common mode against ``vcm`` before sampling (LSB)
+     - 0.001
+     - -0.100
+     - 0.0003
 
-The switches to ``vcm`` have 9.2 kohm at ss_cold, so they cannot hold the plates against a fast step of the bottom plates. What keeps the plates inside the supplies in these runs is that the bottom plates move only by the change of the input from one sample to the next: at the end of a conversion the mean of each side's bottom plates equals the input that it sampled. An input that swings from one end of full scale to the other between two samples moves each side's bottom plates by up to 1.2 V, and at ss_cold that would carry a plate above ``avdd``, as the first track did before the wait tracked the input (1.707 V at ss_cold, see First track after wake-up). That case is not in the testbenches.
+The input settles within 0.001 LSB of the 0.25 LSB that the track allows at ss_cold. The common-mode dip of the first tens of nanoseconds pulls ``vcm`` down with the plates (to 0.64 V at tt in a hand run of the testbench that also watched ``vcm`` and the preamplifier's tail, not kept) and briefly takes the preamplifier's tail out of saturation. Both recover within about 100 ns, long before the sampling instant, and the latch is not clocked during the track.
+
+Top plates in the converter (``conversion``, ``conversion_fullscale``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``conversion`` prints the lowest top plate from the first sampling instant after the release, which it finds as the first falling edge of ``tsmp`` after ``pd`` falls, and the highest top plate from the release on, so that the start of every track, the first included, is covered. ``top_headroom_v`` is the mean of ``avdd`` over the same time less the highest plate. ``track_error_lsb`` is the largest distance of the 128-unit nodes and the LSB unit of either side from their input 1 ns before the last sampling instant. ``conversion_fullscale`` is the same deck with ``fullscale=1``, which alternates the centres of codes 4 and 1019, so every sample swings from one end of full scale to the other. The rows ``fullscale_top_headroom``, ``fullscale_top_min`` and ``fullscale_levels`` hold it at ss_cold, where the switches to ``vcm`` are weakest and ``avdd`` is lowest. Runs: ``signoff sim signoff/sar_adc.toml conversion --corner tt,ss_cold,ff_hot`` and ``signoff sim signoff/sar_adc.toml conversion_fullscale --corner tt,ss_cold,ff_hot --at fullscale=1 --samples 0``, with the extracted DAC.
+
+FULLSCALE_TABLE
+
+Before the gate drivers, ``conversion_fullscale`` read 1.549 V as the highest plate at ss_cold, 1.438 V at tt and 1.417 V at ff_hot, with every code right, from the start of a track (``signoff sim tb/crossings.toml conversion_fullscale --corner ss_cold,tt,ff_hot --at fullscale=1 --samples 0``). With the drivers the highest plate of a full-scale input comes during the conversion, after the reset to mid-scale, where the top plate of the side whose input is near ``avss`` lies about the attenuated 0.6 V above ``vcm``.
 
 Leakage of the input gates at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

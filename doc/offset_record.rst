@@ -24,33 +24,33 @@ Summary
      - 30
      - 30
    * - offset at the converter input, mean (mV)
-     - 0.146
-     - 0.112
-     - 0.231
+     - -0.148
+     - -0.156
+     - -0.138
    * - offset at the converter input, sigma (mV)
-     - 0.787
-     - 0.756
-     - 0.844
+     - 0.842
+     - 0.771
+     - 0.942
    * - offset at the converter input, largest magnitude (mV)
-     - 1.727
-     - 1.680
-     - 1.742
+     - 1.977
+     - 1.695
+     - 2.195
    * - latch alone, at its input, mean (mV)
-     - -0.277
-     - -0.453
-     - -0.170
+     - 0.139
+     - 0.109
+     - 0.090
    * - latch alone, at its input, sigma (mV)
-     - 1.625
-     - 1.426
-     - 2.420
+     - 2.017
+     - 1.905
+     - 2.221
    * - latch alone, at its input, largest magnitude (mV)
-     - 3.604
-     - 3.193
-     - 6.182
+     - 4.541
+     - 3.838
+     - 4.658
    * - top-plate attenuation, mean
-     - 0.7620
-     - 0.8041
-     - 0.7072
+     - 0.7730
+     - 0.8134
+     - 0.7198
 
 Samples
 -------
@@ -66,212 +66,212 @@ Samples
      - ss_cold, latch alone (mV)
      - ff_hot, latch alone (mV)
    * - 1
-     - -0.898
-     - -0.883
-     - -0.914
-     - 0.381
-     - 1.143
-     - -1.025
-   * - 2
-     - 0.008
-     - 0.117
-     - -0.133
-     - -0.908
-     - -1.670
-     - -0.205
-   * - 3
-     - -0.383
-     - -0.398
-     - -0.305
-     - 0.791
-     - 0.732
-     - 0.381
-   * - 4
-     - 1.711
-     - 1.664
-     - 1.742
-     - 2.783
-     - 0.557
-     - 6.182
-   * - 5
-     - 0.039
-     - 0.195
-     - -0.211
-     - 0.615
-     - 1.260
+     - -0.773
+     - -0.805
+     - -0.711
      - -0.264
-   * - 6
-     - 1.289
-     - 1.289
-     - 1.461
-     - 1.436
-     - 0.439
-     - 2.725
-   * - 7
-     - 0.695
-     - 0.773
-     - 0.664
-     - 0.029
-     - 0.205
-     - -0.264
-   * - 8
-     - -0.242
-     - -0.242
-     - -0.195
      - -0.674
+     - 0.264
+   * - 2
+     - -0.148
+     - -0.117
+     - -0.195
+     - 0.557
+     - 0.732
+     - 0.205
+   * - 3
+     - -0.805
+     - -0.805
+     - -0.977
+     - 0.264
+     - -0.146
+     - 0.615
+   * - 4
+     - 1.242
+     - 1.148
+     - 1.492
+     - 3.604
+     - 3.369
+     - 4.131
+   * - 5
+     - -1.039
+     - -0.977
+     - -1.055
+     - -0.908
      - -1.025
-     - -0.967
-   * - 9
-     - 1.133
-     - 0.945
-     - 1.508
-     - 1.729
-     - 0.850
-     - 3.018
-   * - 10
-     - 0.133
-     - 0.180
-     - 0.211
-     - -2.256
-     - -1.846
-     - -2.725
-   * - 11
-     - -0.633
-     - -0.508
-     - -0.695
-     - -2.432
-     - -3.193
-     - -1.494
-   * - 12
-     - -0.898
-     - -0.867
-     - -1.008
-     - 0.732
-     - -0.732
-     - 2.959
-   * - 13
-     - 0.555
-     - 0.273
-     - 1.023
-     - 0.146
-     - 0.381
      - -0.498
-   * - 14
-     - 0.742
-     - 0.633
-     - 0.945
-     - -0.088
-     - -1.143
-     - 1.787
-   * - 15
-     - 0.023
-     - -0.023
-     - 0.086
-     - -2.139
-     - -2.666
-     - -1.553
-   * - 16
-     - -1.180
-     - -1.117
-     - -1.148
-     - -0.439
+   * - 6
+     - -1.008
+     - -0.883
+     - -1.211
+     - -4.541
+     - -3.838
+     - -4.658
+   * - 7
+     - -1.430
+     - -1.195
+     - -1.664
+     - 0.850
+     - 0.615
      - 0.732
-     - -2.139
+   * - 8
+     - 0.414
+     - 0.383
+     - 0.477
+     - 1.436
+     - 0.850
+     - 1.670
+   * - 9
+     - 0.086
+     - 0.070
+     - 0.102
+     - 0.029
+     - 0.264
+     - -0.146
+   * - 10
+     - 1.977
+     - 1.695
+     - 2.195
+     - -3.193
+     - -2.783
+     - -4.189
+   * - 11
+     - -1.445
+     - -1.430
+     - -1.508
+     - -1.611
+     - -1.436
+     - -2.080
+   * - 12
+     - -0.211
+     - -0.070
+     - -0.414
+     - 1.318
+     - 1.318
+     - 1.377
+   * - 13
+     - 0.789
+     - 0.695
+     - 0.867
+     - 1.963
+     - 1.611
+     - 2.549
+   * - 14
+     - 0.602
+     - 0.602
+     - 0.711
+     - -3.252
+     - -3.135
+     - -3.193
+   * - 15
+     - -0.008
+     - 0.023
+     - -0.070
+     - -0.908
+     - -0.674
+     - -1.846
+   * - 16
+     - -0.352
+     - -0.336
+     - -0.398
+     - -2.080
+     - -2.549
+     - -1.494
    * - 17
-     - -0.695
-     - -0.555
-     - -0.898
+     - -0.164
+     - -0.242
+     - -0.086
+     - -1.201
+     - -0.967
+     - -1.670
+   * - 18
+     - -0.086
+     - -0.133
+     - -0.102
+     - 0.264
+     - 0.205
+     - -0.498
+   * - 19
+     - -0.195
+     - -0.398
+     - -0.164
+     - 0.498
+     - 0.264
+     - 0.498
+   * - 20
+     - -0.945
+     - -0.773
+     - -1.164
+     - -0.674
+     - -0.908
+     - -0.205
+   * - 21
+     - -0.273
+     - -0.227
+     - -0.242
+     - 3.662
+     - 3.662
+     - 3.721
+   * - 22
+     - -0.664
+     - -0.664
+     - -0.727
+     - 2.666
+     - 2.607
+     - 2.783
+   * - 23
+     - 1.148
+     - 0.961
+     - 1.445
+     - -0.205
      - -0.088
      - -0.557
-     - 0.381
-   * - 18
-     - 0.242
-     - 0.242
-     - 0.305
-     - -0.439
-     - -0.967
-     - 0.498
-   * - 19
-     - 0.695
-     - 0.555
-     - 0.914
-     - -1.260
-     - -1.025
-     - -1.143
-   * - 20
-     - 0.477
-     - 0.273
-     - 0.727
-     - 1.084
-     - 0.029
-     - 2.490
-   * - 21
-     - 0.398
-     - 0.195
-     - 0.664
-     - 1.260
-     - 1.201
-     - 1.377
-   * - 22
-     - 0.555
-     - 0.398
-     - 0.961
-     - -0.029
-     - -0.322
-     - -0.029
-   * - 23
-     - -0.180
-     - -0.242
-     - -0.211
-     - -3.604
-     - -2.666
-     - -5.068
    * - 24
-     - -1.117
-     - -1.242
-     - -0.852
-     - 0.264
-     - 0.264
-     - 0.029
+     - 0.930
+     - 0.836
+     - 0.867
+     - 0.791
+     - 0.967
+     - 0.439
    * - 25
-     - 1.727
-     - 1.680
-     - 1.617
-     - -1.260
-     - -1.025
-     - -1.787
-   * - 26
-     - 1.008
-     - 1.008
-     - 0.992
-     - -2.959
-     - -2.432
-     - -4.014
-   * - 27
-     - -0.070
-     - -0.086
-     - 0.055
-     - -1.201
-     - -0.439
-     - -2.432
-   * - 28
-     - -0.805
-     - -0.883
-     - -0.648
-     - -0.088
-     - 0.029
-     - -0.381
-   * - 29
-     - -0.211
-     - -0.180
-     - -0.086
-     - 3.135
+     - 0.211
+     - 0.195
+     - 0.445
      - 2.900
-     - 2.959
+     - 2.783
+     - 2.783
+   * - 26
+     - -0.617
+     - -0.664
+     - -0.445
+     - -1.787
+     - -1.670
+     - -2.139
+   * - 27
+     - -0.258
+     - -0.227
+     - -0.258
+     - 1.436
+     - 1.260
+     - 1.787
+   * - 28
+     - -1.398
+     - -1.258
+     - -1.492
+     - 2.725
+     - 2.725
+     - 2.900
+   * - 29
+     - -0.664
+     - -0.789
+     - -0.555
+     - 0.967
+     - 1.143
+     - 1.260
    * - 30
-     - 0.273
-     - 0.180
-     - 0.352
-     - -2.842
-     - -2.607
-     - -3.896
+     - 0.633
+     - 0.695
+     - 0.711
+     - -1.143
+     - -1.201
+     - -1.846

@@ -9,6 +9,14 @@ UNIT_LEG_N = 2.0
 UNIT_LEG_P = 4.0
 UNITS_PER_LEG = 16
 
+# input gate drivers: name, model, output, input, width, length, fingers, reason
+GATE_DRIVERS = [
+    ("MDNP", "pfet_01v8", "gate_n", "smp_b", 0.42, 1.0, 1, "weak: gate_n rises over about 100 ns at ss_cold"),
+    ("MDNN", "nfet_01v8", "gate_n", "smp_b", 6.0, 0.15, 2, "opens the nfets within 0.5 ns"),
+    ("MDPP", "pfet_01v8", "gate_p", "smp", 24.0, 0.5, 4, "opens the pfets within 0.5 ns; L = 0.5 against its leakage into gate_p at 105 C"),
+    ("MDPN", "nfet_01v8", "gate_p", "smp", 0.42, 4.0, 1, "weak, but gate_p is within 2 mV of avss by the sampling instant at ss, 105 C"),
+]
+
 # top-plate switches: name, plate, other side, nfet width, pfet width and length
 TOP_SWITCHES = [("P", "topp", "vcm", 4.0, 10.0, 1.0), ("N", "topn", "vcm", 4.0, 10.0, 1.0), ("S", "topp", "topn", 8.0, 10.0, 1.0)]
 
@@ -74,11 +82,21 @@ def schematic():
             count = legs(index)
             nets = {"D": f"vin{side}", "S": f"bot{side}_{index}"}
             out += fet("nfet_01v8_lvt", f"MN{side}{index}", x, y, "nfet_01v8_lvt",
-                       UNIT_LEG_N * count, 0.5, count, {**nets, "G": "smp", "B": "avss"}, False)
+                       UNIT_LEG_N * count, 0.5, count, {**nets, "G": "gate_n", "B": "avss"}, False)
             out += fet("pfet_01v8_lvt", f"MP{side}{index}", x, y + 150, "pfet_01v8_lvt",
-                       UNIT_LEG_P * count, 0.35, count, {**nets, "G": "smp_b", "B": "avdd"}, True)
+                       UNIT_LEG_P * count, 0.35, count, {**nets, "G": "gate_p", "B": "avdd"}, True)
 
-    y = 900
+    y = 800
+    out.append(text(0, y - 100, "input gate drivers: weak on the turn-on edge, so the bottom plates move slowly enough"))
+    out.append(text(0, y - 60, "at the start of a track for the top-plate switches to hold the plates; strong on the opening edge"))
+    for row, (name, model, output, source, width, length, fingers, reason) in enumerate(GATE_DRIVERS):
+        pmos = model.startswith("pfet")
+        supply = "avdd" if pmos else "avss"
+        out += fet(model, name, 0, y + row * 100, model, width, length, fingers,
+                   {"D": output, "G": source, "S": supply, "B": supply}, pmos)
+        out.append(text(100, y + row * 100, reason))
+
+    y = 1400
     out.append(text(0, y - 140, "top-plate switches: lvt transmission gates, because at vcm of 0.95 V an nfet with its gate"))
     out.append(text(0, y - 100, "at 1.62 V does not conduct at ss_cold; pfets at L = 1 to hold their leakage at ff_hot"))
     out += fet("pfet_01v8", "MIP", 0, y, "pfet_01v8", 8, 0.5, 2,
@@ -94,14 +112,16 @@ def schematic():
                    {"D": plate, "G": "tsmp_b", "S": other, "B": "avdd"}, True)
     out.append(text(900, y - 60, "short carries the differential current of each track"))
 
-    y = 1200
+    y = 1700
     out.append(text(0, y - 100, "wire loads"))
-    for column, (net, value) in enumerate([("vinp", "20f"), ("vinn", "20f"), ("vcm", "5f"), ("tsmp_b", "10f")]):
+    for column, (net, value) in enumerate([("vinp", "20f"), ("vinn", "20f"), ("vcm", "5f"), ("tsmp_b", "10f"),
+                                          ("gate_n", "20f"), ("gate_p", "20f")]):
         x = column * 200
         out.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=CW{net} m=1 value={value} footprint=1206 device=wire}}")
         out.append(label(x, y - 30, net, True))
         out.append(label(x, y + 30, "avss", True))
-    out.append(text(0, y + 60, "wire loads: input routing past 18 gates per side, vcm and tsmp_b to the top switches"))
+    out.append(text(0, y + 60, "wire loads: input routing past 18 gates per side, vcm and tsmp_b to the top switches,"))
+    out.append(text(0, y + 100, "gate_n and gate_p past 36 gates"))
 
     return "\n".join(out) + "\n"
 

@@ -47,7 +47,7 @@ C {lab_pin.sym} 770 -730 0 1 {name=l13 lab=xb}
 C {lab_pin.sym} 730 -760 0 0 {name=l14 lab=clk}
 C {lab_pin.sym} 770 -790 0 1 {name=l15 lab=avdd}
 C {lab_pin.sym} 770 -760 0 1 {name=l16 lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=M5 W=4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,8 +55,9 @@ C {lab_pin.sym} 20 -570 0 1 {name=l17 lab=oa}
 C {lab_pin.sym} -20 -600 0 0 {name=l18 lab=ob}
 C {lab_pin.sym} 20 -630 0 1 {name=l19 lab=avdd}
 C {lab_pin.sym} 20 -600 0 1 {name=l20 lab=avdd}
-T {cross-coupled pfets} 60 -610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 -600 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {cross-coupled pfets, 4/0.3: at 2/0.15 they set most of the latch's
+offset at ff_hot; longer nfets would slow the regeneration} 60 -610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -600 0 0 {name=M6 W=4 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
