@@ -6,12 +6,16 @@ sar_adc conversion of eight levels, logic co-simulated
 .include $ROOT/benches/levels.inc
 .include $ROOT/benches/decision_steps.inc
 
+* ngspice drops trtol to 1 in a deck that holds an XSPICE device, which cost a third more time
+* points here; keep the default of 7, as in the gate view
+.options xtrtol=7
+
 .control
 save v(dvdd) v(avdd) v(pd) v(valid) v(data_9) v(data_8) v(data_7) v(data_6) v(data_5)
 + v(data_4) v(data_3) v(data_2) v(data_1) v(data_0)
 + v(xadc.topp) v(xadc.topn) v(xadc.tsmp) v(xadc.xlogic.unknowns) v(xadc.xcomparator.xpreamp.tail)
 + v(vref_source) v(vinp) v(vinn) v(xadc.botp_17) v(xadc.botp_9) v(xadc.botp_1) v(xadc.botn_17) v(xadc.botn_9) v(xadc.botn_1)
-tran 1n 9.4u 0 2n
+tran 1n 9.4u 0 10n
 
 * plain figures: the lowest plate and the tail's headroom from the first sampling instant after the
 * release, when the plates first hold a sample, and the highest plate from the release on

@@ -10,7 +10,7 @@ sar_adc conversion of eight levels, logic as transistors
 save v(dvdd) v(pd) v(valid) v(data_9) v(data_8) v(data_7) v(data_6) v(data_5)
 + v(data_4) v(data_3) v(data_2) v(data_1) v(data_0)
 + v(avdd) v(vref) i(vavdd) i(vdvdd) i(vvref)
-tran 1n 9.4u 0 2n
+tran 1n 9.4u 0 10n
 
 * power into the pins over seven whole conversions
 let power = -(v(avdd) * i(vavdd) + v(dvdd) * i(vdvdd) + v(vref) * i(vvref))

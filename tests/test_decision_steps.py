@@ -94,9 +94,9 @@ def test_converter_decks_halve():
         text = decision_steps.halve((decision_steps.ROOT / "benches" / name).read_text())
         lines = text.split("\n")
         assert lines[0].endswith(", half time step")
-        assert "tran 0.5n 9.4u 0 1n" in lines
+        assert "tran 0.5n 9.4u 0 5n" in lines
         assert decision_steps.HALF_INCLUDE_LINE in lines and decision_steps.INCLUDE_LINE not in lines
-        assert lines.index("save v(clk) v(xadc.latch_clk) v(xadc.cmp)") < lines.index("tran 0.5n 9.4u 0 1n")
+        assert lines.index("save v(clk) v(xadc.latch_clk) v(xadc.cmp)") < lines.index("tran 0.5n 9.4u 0 5n")
         assert lines.index("wrdata timing.txt v(dvdd) v(clk) v(xadc.latch_clk) v(xadc.cmp)") < lines.index(".endc")
 
 
