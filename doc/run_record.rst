@@ -126,7 +126,7 @@ CPU time and peak memory of every ngspice run of that CI run, read from ``/proc`
 
 The ngspice runs add up to 6,028 s. The whole ``.ci/run`` took 27 min 39 s of wall time and 6,102 s (102 CPU-minutes) of user and system time, build, tests, Magic, KLayout and Netgen included, against the 180 CPU-minutes of the plan (Budgets). The nominal conversions ran beside ``conversion_gates`` and up to six other simulations and took about a quarter longer than the same deck in a lighter load (363 s each for the four runs at ff_hot of ``signoff sim signoff/sar_adc.toml conversion --corner ff_hot -j 4``). The tests passed (87), ``signoff run signoff/cdac.toml`` ended ``SIGNOFF PASS`` and ``signoff run signoff/sar_adc.toml`` ended ``SIGNOFF OPEN``, with only the model, logic-bench and flow rows open.
 
-The CI run before it, on the same code with the converter time-outs still at 8 minutes, lost three ``conversion`` runs to the time-out while the machine was shared, so every converter bench now has a time-out of about three times its CPU time (``conversion`` 20 minutes, ``conversion_gates`` 45, ``pd_current`` 10).
+The CI run before it, on the same code with the converter time-outs still at 8 minutes, lost three ``conversion`` runs to the time-out while the machine was shared, so every converter bench was then given a time-out of about three times its CPU time (``conversion`` 20 minutes, ``conversion_gates`` 45, ``pd_current`` 10).
 
 First landing
 -------------
@@ -226,6 +226,121 @@ Each run stays inside its share in the plan (Budgets), about 3.5 CPU-minutes for
 ``bash .ci/run`` on a clean clone of the commit that first added this section, with an empty HOME and ``SIGNOFF_JOBS=2``, took 26 min 47 s of wall time and 3,195 s (53 min) of CPU, build and tests included, against 3,695 s for the CI run above. The 59 tests passed, and ``signoff run`` ended ``SIGNOFF OPEN`` with the same 9 of 21 rows met: ``function_typical`` 0 LSB, ``dc_levels`` 0 LSB, ``dc_levels_mismatch`` 4 LSB (ff_hot, seed 2), ``wake`` 2.04 us, ``power`` 66.9 uW, ``pd_current`` 1.1 nA, ``bias_startup`` 0.50 us, ``cosim_clean`` and ``cosim_clean_pd`` 0. The mismatch errors were 1, 2, 2 at tt and at ss_cold and 2, 4, 3 at ff_hot, where seed 3 moved from 2 to 3 LSB against the 1 ns step.
 
 The three mismatch samples at ff_hot were also run at half of every step (``signoff sim tb/time_step.toml conversion_half --corner ff_hot --samples 3 -j 2``, 887 s of CPU for the three). Seeds 1 and 2 read the same eight codes at both steps. Seed 3 read 39, 148, 258, 423, 596, 761, 871 and 980 at half the step against 39, 146, 256, 423, 594, 762, 871 and 978, so five of its codes moved by one or two, while its worst error stayed at 3 LSB. Under mismatch the offset moves the residues, so some decisions fall within a fraction of an LSB of the threshold, where a smaller step can still change them. The figure that the row judges was the same at both steps.
+
+Converter deck speed
+--------------------
+
+The co-simulated deck now sets ``.options xtrtol=7``, and both converter decks run ``tran 1n 9.4u 0 10n`` in place of ``tran 1n 9.4u 0 2n``. ngspice had lowered trtol from 7 to 1 for the XSPICE devices of the co-simulated deck. The decision windows are unchanged, and the gate view gained breakpoints through the rising clock edges (see Converter time step). The table compares the deck of 77de04d with the present one. Every run simulates ``cdac`` extracted from its layout, on one thread, while up to four simulations of other work shared the 8 cores. CPU times are read from ``/usr/bin/time -v`` around the command, except where noted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Corner
+     - Before
+     - After
+   * - ``signoff sim signoff/sar_adc.toml conversion --corner tt --samples 0``
+     - tt
+     - 250 s
+     - 167 s
+   * - ``signoff sim signoff/sar_adc.toml conversion --corner ss_cold --samples 0``
+     - ss_cold
+     - 278 s
+     - 174 s
+   * - ``signoff sim signoff/sar_adc.toml conversion --corner ff_hot --samples 0``
+     - ff_hot
+     - 279 s
+     - 161 s
+   * - ``signoff sim signoff/sar_adc.toml conversion_fullscale --corner ss_cold --at fullscale=1 --samples 0``
+     - ss_cold
+     - 197 s
+     - 150 s
+   * - ``signoff sim signoff/sar_adc.toml conversion_gates --corner tt --samples 0``
+     - tt
+     - 851 s
+     - 842 s
+
+The earlier ss_cold and ff_hot runs ran together (``--corner ss_cold,ff_hot -j 2``), and their CPU times were read from ``/proc`` every 2 s. The earlier ``conversion_fullscale`` and ``conversion_gates`` figures come from hand runs of the older deck beside the new one (not kept). Every code is unchanged: the eight levels read 42, 149, 259, 426, 597, 764, 874 and 981 at tt, ss_cold and ff_hot, and the full-scale run read 4 and 1019 in turn. The gate view at tt reads all eight levels, where the older deck read 271 for the level of code 259 (see Converter time step, Clock edges in the gate view). ``conversion_gates.power_uw`` is 85.05 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, deck
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``top_min_v`` (V), before
+     - 0.5220
+     - 0.4207
+     - 0.5718
+   * - ``top_min_v`` (V), after
+     - 0.5218
+     - 0.4195
+     - 0.5717
+   * - ``top_max_v`` (V), before
+     - 1.4055
+     - 1.4236
+     - 1.3871
+   * - ``top_max_v`` (V), after
+     - 1.4062
+     - 1.4243
+     - 1.3877
+   * - ``tail_vds_min_v`` (V), before
+     - 0.1796
+     - 0.0794
+     - 0.2555
+   * - ``tail_vds_min_v`` (V), after
+     - 0.1786
+     - 0.0807
+     - 0.2486
+   * - ``wake_us``, before
+     - 2.0357
+     - 2.0364
+     - 2.0357
+   * - ``wake_us``, after
+     - 2.0358
+     - 2.0363
+     - 2.0357
+
+``cosim_unknowns`` stays 0. The full-scale run at ss_cold moved ``top_min_v`` from 0.3886 V to 0.3866 V, ``top_max_v`` from 1.4610 V to 1.4618 V and ``top_headroom_v`` from 0.1590 V to 0.1581 V. The largest move is in ``tail_vds_min_v`` at ff_hot, the bottom of a dip of a few nanoseconds, and the deck at half of every step read 0.2502 V there (Converter time step, Half-step check), nearer the new figure. With mismatch at ff_hot (``signoff sim signoff/sar_adc.toml conversion --corner ff_hot --samples 3 -j 1``, 611 s for the four runs) each of seeds 1, 2 and 3 read 1 LSB at worst, as with the older deck (hand runs, not kept). Seeds 2 and 3 read the same eight codes with both decks. Seed 1 read 426 and 764 for the levels of codes 426 and 764, where the older deck read 425 and 763 and the deck at half of every step 425 and 764 (``signoff sim tb/time_step.toml conversion_half --corner ff_hot --samples 2 -j 2``), so those two decisions lie within a fraction of an LSB of the threshold.
+
+A hand run of the older co-simulated deck at tt with ``rusage all`` (not kept) spent 195 s of its 279 s in device evaluation and 32 s in matrix factoring, over 29,966 time points (4,540 rejected) and 100,618 iterations. Of the accepted points, 11,316 (45%) lay in the 80 decision windows and 6,339 in the 2.5 ns after the rising clock edges, where the logic switches the DAC. Icarus took under 0.1% of the CPU samples of ``perf`` on a running deck, so the co-simulated logic costs time only through the steps that its outputs force on the analog side. Each change was tried in a hand run of the co-simulated deck at tt (not kept), two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Time points (rejected)
+     - CPU time
+     - Kept
+   * - older deck, trtol 1, ``tmax`` 2 ns
+     - 29,966 (4,540)
+     - 280 s
+     -
+   * - ``xtrtol=7``
+     - 19,697 (1,539)
+     - 197 s
+     - yes
+   * - ``xtrtol=7``, ``tmax`` 10 ns
+     - 17,536 (1,697)
+     - 165 s
+     - yes
+   * - ``xtrtol=7``, ``tmax`` 50 ns
+     - 17,481 (1,690)
+     - 174 s
+     - no, no gain over 10 ns
+   * - ``xtrtol=7``, ``tmax`` 10 ns, ``bypass=1``
+     - 17,515 (1,678)
+     - 148 s
+     - no
+   * - ``bypass=1`` alone
+     - 30,603 (4,605)
+     - 224 s
+     - no
+
+``bypass=1`` skips the evaluation of a device whose terminal voltages moved by less than reltol of their value, about 1 mV here, which is the size of the residues that the latch resolves. It moved ``top_min_v`` by 2.1 mV on the older deck and raised ``track_error_lsb`` a hundredfold, so it was not kept. In the gate view the 10 ns step cut the accepted points from 17,301 to 15,141 but the CPU time only from 851 s to 837 s, within the spread of the load. It is kept there so that both views step alike, since the windows and the clock-edge breakpoints now bound the step wherever the gate view needs it.
+
+The bench ``minutes`` are now about three times these CPU times: 9 for ``conversion``, 8 for ``conversion_fullscale`` and 42 for ``conversion_gates`` in ``signoff/sar_adc.toml``, and 8 for ``conversion_half`` and 60 for ``conversion_gates_half`` in ``tb/time_step.toml``. A run of ``conversion`` stays inside the 4.5 CPU-minutes of the plan (Budgets) with a third to spare, and ``conversion_gates`` inside its 21.
 
 Runs outside CI
 ---------------
