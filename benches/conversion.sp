@@ -6,8 +6,8 @@ sar_adc conversion of eight levels, logic co-simulated
 .include $ROOT/benches/levels.inc
 .include $ROOT/benches/decision_steps.inc
 
-* ngspice drops trtol to 1 in a deck that holds an XSPICE device, which cost a third more time
-* points here; keep the default of 7, as in the gate view
+* ngspice lowers trtol to 1 in a deck that holds an XSPICE device, which took half again as many
+* time points here, so the default of 7 of the gate view is restored
 .options xtrtol=7
 
 .control
