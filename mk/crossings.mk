@@ -1,7 +1,7 @@
 CROSSINGS := tb/crossings.toml
 CROSSING_JOBS ?= 1
 CROSSING_OPTIONS = --samples 0 -j $(CROSSING_JOBS)
-BLOCK_BENCHES := sampler_ron preamp comparator_offset dac_nodes bias_startup
+BLOCK_BENCHES := sampler_ron sampler_track preamp comparator_offset dac_nodes bias_startup
 PROCESS_CORNERS := ss_hot,ff_cold,ff_hot_low
 PASSIVE_CORNERS := ss_cold_rc_low,ff_hot_rc_high
 DVDD_CORNERS := ss_cold_dvdd_low,ss_cold_dvdd_high
@@ -16,7 +16,7 @@ crossings: all
 	  > build/crossings/process.log 2>&1 || status=1; cat build/crossings/process.log; \
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(PASSIVE_CORNERS) $(CROSSING_OPTIONS) --out build/crossings/passives \
 	  > build/crossings/passives.log 2>&1 || status=1; cat build/crossings/passives.log; \
-	signoff sim $(CROSSINGS) sampler_ron dac_nodes logic_cosim --corner $(DVDD_CORNERS) $(CROSSING_OPTIONS) --out build/crossings/dvdd \
+	signoff sim $(CROSSINGS) sampler_ron sampler_track dac_nodes logic_cosim --corner $(DVDD_CORNERS) $(CROSSING_OPTIONS) --out build/crossings/dvdd \
 	  > build/crossings/dvdd.log 2>&1 || status=1; cat build/crossings/dvdd.log; \
 	exit $$status
 
