@@ -132,4 +132,4 @@ The planted fault ``tests/faults/bias_startup_open.patch`` leaves the drain of t
 
 ``bias_startup`` was also run once at three crossings with ``signoff sim signoff/sar_adc.toml bias_startup --corner C --at X --out build/crossing``: ss at 105 C and 1.62 V gave ``settle_us`` of 0.63 us, ``vcm`` of 0.954 V and a recovery of 205 ns, ff at -40 C and 1.98 V gave 0.43 us, 0.956 V and 69 ns, and ff at 105 C and 1.62 V gave 0.51 us, 0.950 V and 184 ns.
 
-Not yet run: mismatch, and the passives against the transistors on ``bias_startup``.
+``bias_startup`` at every crossing, the passives against the transistors included, is recorded in the Crossings page. Not yet run: mismatch.

@@ -194,4 +194,4 @@ The ``preamp`` testbench drives ``vbn`` from ``bias``, centres the input on the 
 
 ``preamp`` was also run once at three crossings (``signoff sim ... preamp --corner C --at X``). At ss, 105 C and 1.62 V the output common mode is 0.90 V, the gain 21.3 dB and the settling 30.4 ns, the tightest case against the 31 ns budget. At ff, -40 C and 1.98 V the figures are 1.53 V, 20.6 dB and 17.9 ns, and at ff, 105 C and 1.62 V they are 0.94 V, 20.7 dB and 21.6 ns.
 
-Not yet run: ``comparator_offset`` at the crossings, the passives against the transistors, and the noise of the latch.
+``preamp`` and ``comparator_offset`` at every crossing, the passives against the transistors included, are recorded in the Crossings page. Not yet run: the noise of the latch.

@@ -279,7 +279,7 @@ Planted fault
 Results
 -------
 
-The sampler's figures come from its schematic netlist (``build/cells/sampler.spice``), run with ``signoff sim signoff/sar_adc.toml sampler_ron --corner CORNER``. The DAC figures come from the extracted layout of ``cdac`` (Magic, capacitance only) driven by the sampler's schematic, from one ``signoff run signoff/cdac.toml -j 2`` at tt, ss_cold and ff_hot with no mismatch sample. No crossing corner has been run.
+The sampler's figures come from its schematic netlist (``build/cells/sampler.spice``), run with ``signoff sim signoff/sar_adc.toml sampler_ron --corner CORNER``. The DAC figures come from the extracted layout of ``cdac`` (Magic, capacitance only) driven by the sampler's schematic, from one ``signoff run signoff/cdac.toml -j 2`` at tt, ss_cold and ff_hot with no mismatch sample. The crossings are recorded in the Crossings page.
 
 Sampler on-resistance (``sampler_ron``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -21,7 +21,7 @@ The plan was read against the specification before any circuit was built, again 
      - With `vcm` near 0.35 V a top plate falls to about -0.19 V at ff_hot, turning on the NMOS top-plate switches and leaking several LSB.
      - serious
      - `vcm` held between 0.6 and 0.7 V at every corner; preamplifier pair of pfet_01v8_lvt with its well on the common source. Replaced by the fix of R16, which keeps every plate at least 0.35 V above `avss`.
-     - `conversion` prints `top_min_v` and `tail_vsd_min_v`; `bias_startup` prints `vcm_v`
+     - `conversion` prints `top_min_v` and `tail_vsd_min_v`; `bias_startup` prints `vcm_v`; `conversion_fullscale` at ff_hot with a 0.99 full-scale input (`make fullscale`, see Crossings)
    * - R3
      - A latch clocked from the pin fires every cycle in power-down, about 5 uA from `avdd`.
      - serious

@@ -230,7 +230,7 @@ The three mismatch samples at ff_hot were also run at half of every step (``sign
 Runs outside CI
 ---------------
 
-Three make targets run configurations kept outside ``signoff/``, so that ``signoff run`` never judges them. Each configuration includes ``signoff/sar_adc.toml``. The targets run one simulation at a time (``CROSSING_JOBS=2`` runs two crossings at once) and leave their logs under ``build/``.
+Three make targets run configurations kept outside ``signoff/``, so that ``signoff run`` never judges them. Each configuration includes ``signoff/sar_adc.toml``. The targets run one simulation at a time (``CROSSING_JOBS=3`` runs three crossings at once) and leave their logs under ``build/``.
 
 .. list-table::
    :header-rows: 1
@@ -243,63 +243,9 @@ Three make targets run configurations kept outside ``signoff/``, so that ``signo
      - ``conversion_half`` and ``conversion_gates_half`` at tt, as above
    * - ``make crossings``
      - ``tb/crossings.toml``
-     - ``sampler_ron``, ``preamp``, ``comparator_offset``, ``dac_nodes`` and ``bias_startup`` at ss_hot, ff_cold, ff_hot_low, ss_cold_rc_low and ff_hot_rc_high, ``logic_cosim`` at the first three, and ``sampler_ron``, ``dac_nodes`` and ``logic_cosim`` at ss_cold_dvdd_low and ss_cold_dvdd_high
+     - ``sampler_ron``, ``sampler_track``, ``preamp``, ``comparator_offset``, ``dac_nodes`` and ``bias_startup`` at ss_hot, ff_cold, ff_hot_low, ss_cold_rc_low and ff_hot_rc_high, ``logic_cosim`` at the first three, and ``sampler_ron``, ``sampler_track``, ``dac_nodes`` and ``logic_cosim`` at ss_cold_dvdd_low and ss_cold_dvdd_high
    * - ``make fullscale``
      - ``tb/crossings.toml``
      - ``conversion_fullscale`` at ff_hot with ``fullscale=1``, eight conversions alternating between the centres of codes 4 and 1019
 
-The crossings are the ones that the specification's ranges allow and CI leaves out.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Process
-     - ``avdd``
-     - ``dvdd``
-     - Temperature
-     - Passives
-   * - ss_hot
-     - ss
-     - 1.62 V
-     - 1.62 V
-     - 105 C
-     - high R, high C
-   * - ff_cold
-     - ff
-     - 1.98 V
-     - 1.98 V
-     - -40 C
-     - low R, low C
-   * - ff_hot_low
-     - ff
-     - 1.62 V
-     - 1.62 V
-     - 105 C
-     - low R, low C
-   * - ss_cold_rc_low
-     - ss
-     - 1.62 V
-     - 1.62 V
-     - -40 C
-     - low R, low C
-   * - ff_hot_rc_high
-     - ff
-     - 1.98 V
-     - 1.98 V
-     - 105 C
-     - high R, high C
-   * - ss_cold_dvdd_low
-     - ss
-     - 1.67 V
-     - 1.62 V
-     - -40 C
-     - high R, high C
-   * - ss_cold_dvdd_high
-     - ss
-     - 1.62 V
-     - 1.67 V
-     - -40 C
-     - high R, high C
-
-``logic_cosim`` has ``dvdd`` alone, so its crossings carry rows of their own in ``tb/crossings.toml`` (the first code 585, four ``valid`` pulses, no unknowns). The crossings and the full-scale run have been run once on the present comparator to show that the targets work, and their figures will be recorded once the comparator and bias of the second landing are in.
+The crossings, their figures and their margins are recorded in the Crossings page. On the design of commit 77de04d, ``make crossings CROSSING_JOBS=3`` took 759 s of CPU for its 41 runs (4 min 38 s of wall time), and ``make fullscale`` took 266 s (4 min 25 s).

@@ -33,7 +33,7 @@ The transistor rows below come from one `bash .ci/run` on a clean clone of this 
 | `sndr`, `enob`, `dnl`, `missing_codes`, `model_agreement` | | not built | | model |
 | `logic_bench`, `reset_unknowns`, slacks, `route_violations` | | not built | | logic bench and flow |
 
-The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions. The drawn `cdac` covers 17,610 um2 (109.0 um x 161.5 um). Per-corner figures, mismatch samples and the cost of every run are in the Run record in `doc/`.
+The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions. The drawn `cdac` covers 17,610 um2 (109.0 um x 161.5 um). Per-corner figures, mismatch samples and the cost of every run are in the Run record in `doc/`, and the figures at the crossings of the corners that CI leaves out in the Crossings page.
 
 ## Blocks
 
