@@ -634,9 +634,9 @@ Eight conversions alternate between the centres of codes 4 and 1019, so every sa
 Margins
 -------
 
-The preamplifier's settling is the closest figure to its limit. At ss_hot it is 30.4 ns against 31 ns, as the Comparator page already records. At ff_hot_rc_high it is 28.1 ns, because the high resistors lower the constant-gm bias to 9.8 uA and raise the loads, which takes the bandwidth down to 39.2 MHz. The figure is the small-signal bound, and the converter at ss_hot read every full-scale code exactly.
+The preamplifier's settling is the closest figure to its limit. At ss_hot it is 30.4 ns against 31 ns, as the Comparator page already records. At ff_hot_rc_high it is 28.1 ns, because the high resistors lower the constant-gm bias to 9.8 uA and raise the loads, which takes the bandwidth down to 39.2 MHz. The figure is the small-signal bound, and the hand run of the converter at ss_hot with a full-scale input read every code exactly.
 
-At ff_hot_low an off top-plate switch leaks 2.665 nA from the plate that ``sampler_ron`` holds 0.55 V above ``vcm``, which is only 115 mV below ``avdd``, against 0.018 nA at ff_hot. Held through all ten decisions (625 ns) that current would move 1.67 fC, about 0.5 LSB on a top plate, as much as the plan gives to charge injection and reference settling (Budgets). The converter never holds a plate there. The highest plate comes after the reset to mid-scale, and every decision brings the plates closer to ``vcm``. The full-scale run at ff_hot_low read every code exactly, with its highest plate 194 mV below ``avdd``.
+At ff_hot_low the off top-plate switches leak 2.665 nA from the plate that ``sampler_ron`` holds 0.55 V above ``vcm``, which is only 115 mV below ``avdd``, against 0.018 nA at ff_hot. Held through all ten decisions (625 ns) that current would move 1.67 fC, about 0.5 LSB on a top plate, about as much as the plan gives to charge injection and reference settling (Budgets). The converter never holds a plate there. The highest plate comes after the reset to mid-scale, and every decision brings the plates closer to ``vcm``. The hand run with a full-scale input at ff_hot_low read every code exactly, with its highest plate 194 mV below ``avdd``.
 
 The low-capacitance crossings have the smallest top-plate attenuation (0.641 to 0.651, against 0.720 at ff_hot in the Comparator mismatch record), so the comparator's offset and noise count more at the converter input. The noise there is at most 352 uV rms (ff_hot_low) against 0.6 mV. The offset sigma was not run at the crossings. Scaled by the attenuation alone, the 0.942 mV of the ff_hot record would become about 1.04 mV at ff_hot_low, against 1.5 mV, which is an estimate and not a run.
 
