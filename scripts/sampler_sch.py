@@ -12,8 +12,8 @@ UNITS_PER_LEG = 16
 # input gate drivers: name, model, output, input, width, length, fingers, reason
 GATE_DRIVERS = [
     ("MDNP", "pfet_01v8", "gate_n", "smp_b", 0.42, 1.0, 1, "weak: gate_n rises over about 100 ns at ss_cold"),
-    ("MDNN", "nfet_01v8", "gate_n", "smp_b", 6.0, 0.15, 2, "opens the nfets within 0.5 ns"),
-    ("MDPP", "pfet_01v8", "gate_p", "smp", 24.0, 0.5, 4, "opens the pfets within 0.5 ns; L = 0.5 against its leakage into gate_p at 105 C"),
+    ("MDNN", "nfet_01v8", "gate_n", "smp_b", 6.0, 0.15, 2, "opens the nfets within about 1 ns of tsmp"),
+    ("MDPP", "pfet_01v8", "gate_p", "smp", 24.0, 0.5, 4, "opens the pfets within 2 ns of tsmp; L = 0.5 against its leakage into gate_p at 105 C"),
     ("MDPN", "nfet_01v8", "gate_p", "smp", 0.42, 4.0, 1, "weak, but gate_p is within 2 mV of avss by the sampling instant at ss, 105 C"),
 ]
 
@@ -115,13 +115,13 @@ def schematic():
     y = 1700
     out.append(text(0, y - 100, "wire loads"))
     for column, (net, value) in enumerate([("vinp", "20f"), ("vinn", "20f"), ("vcm", "5f"), ("tsmp_b", "10f"),
-                                          ("gate_n", "20f"), ("gate_p", "20f")]):
+                                          ("gate_n", "40f"), ("gate_p", "40f")]):
         x = column * 200
         out.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name=CW{net} m=1 value={value} footprint=1206 device=wire}}")
         out.append(label(x, y - 30, net, True))
         out.append(label(x, y + 30, "avss", True))
     out.append(text(0, y + 60, "wire loads: input routing past 18 gates per side, vcm and tsmp_b to the top switches,"))
-    out.append(text(0, y + 100, "gate_n and gate_p past 36 gates"))
+    out.append(text(0, y + 100, "gate_n and gate_p past the 36 gates of both sides"))
 
     return "\n".join(out) + "\n"
 
