@@ -5,6 +5,7 @@ sar_adc conversion of eight levels, logic as transistors
 .include $ROOT/build/logic/sar_logic_gates.spice
 .include $ROOT/benches/levels.inc
 .include $ROOT/benches/decision_steps.inc
+.include $ROOT/benches/clock_steps.inc
 
 .control
 save v(dvdd) v(pd) v(valid) v(data_9) v(data_8) v(data_7) v(data_6) v(data_5)

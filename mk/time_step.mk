@@ -1,4 +1,5 @@
-STEP_DECKS := build/step/conversion.sp build/step/conversion_gates.sp build/step/decision_steps.inc
+STEP_DECKS := build/step/conversion.sp build/step/conversion_gates.sp build/step/decision_steps.inc \
+  build/step/clock_steps.inc
 
 .PHONY: time_step
 
@@ -8,6 +9,14 @@ benches/decision_steps.inc: scripts/decision_steps.py benches/converter.inc benc
 build/step/decision_steps.inc: scripts/decision_steps.py benches/converter.inc benches/levels.inc
 	@mkdir -p build/step
 	$(PYTHON) scripts/decision_steps.py include $@ --half
+
+# the gate view's breakpoints at the clock edges where its flip-flops switch
+benches/clock_steps.inc: scripts/decision_steps.py benches/converter.inc benches/levels.inc
+	$(PYTHON) scripts/decision_steps.py edges $@
+
+build/step/clock_steps.inc: scripts/decision_steps.py benches/converter.inc benches/levels.inc
+	@mkdir -p build/step
+	$(PYTHON) scripts/decision_steps.py edges $@ --half
 
 build/step/%.sp: benches/%.sp scripts/decision_steps.py
 	@mkdir -p build/step

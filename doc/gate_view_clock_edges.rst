@@ -1,0 +1,6 @@
+Clock edges in the gate view
+============================
+
+After the sampler's gate drivers went in, ``conversion_gates`` at tt read 269 for the third level, code 259, and the seven others right (``function_typical`` 10 LSB), while ``conversion`` read all eight at every corner. The third conversion sampled 31 ns after its track began instead of 281 ns: at the rising clock edge that ends the second conversion the sequencer's count went from 15 to 4 instead of 0, so the sampling cycle came four cycles early, and the input gates, which now take about 70 ns to close at tt, had barely begun to move the bottom plates. ``dvdd`` held within 4 mV through that edge. The simulator took the 1 ns clock edge in steps of 0.2, 0.4 and 0.4 ns, against 0.1 to 0.3 ns at the edge that ended the first conversion, which the count passed correctly. The same deck at half of every step (``signoff sim tb/time_step.toml conversion_gates_half --corner tt --samples 0``) read all eight levels, and so did the bounded deck with the sampler from before the drivers, while the bounded deck with the latch from before its change read 269 again (hand runs of ``conversion_gates`` in copies of the tree, not kept). The error is numerical: the drivers changed the circuit's time steps, and a flip-flop of the gate view was resolved wrongly under a 0.4 ns step across its clock edge. The co-simulated view runs the sequencer in Icarus and cannot meet it.
+
+``conversion_gates`` now also includes ``benches/clock_steps.inc``, a PWL source on a node of its own that ``scripts/decision_steps.py edges`` types out, with a breakpoint every 0.4 ns for 2 ns from the start of every rising clock edge after the release of ``pd``, and of the falling edge on which the sampling instant is set. That holds every step across the edges where the logic's flip-flops switch to about 0.2 ns. The deck then reads all eight levels at tt (``signoff sim signoff/sar_adc.toml conversion_gates --corner tt --samples 0``, 834 s of CPU against 922 s before), and ``make time_step`` halves these breakpoints with the others.
