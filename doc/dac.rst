@@ -43,7 +43,7 @@ The switches are kept small although the excursion of the plates at the start of
 Start of a track
 ~~~~~~~~~~~~~~~~
 
-At the start of a track the bottom plates of a side move from the state that the last conversion left, whose mean is the last sample, to the new input. An input that swings from one end of full scale to the other between two samples moves them by up to 1.2 V, and a plate on 9.2 kohm to ``vcm`` at ss_cold follows the attenuated step almost in full if the input gates close in a nanosecond. The inverters that drive the input gates are therefore weak on the edge that closes the gates and strong on the edge that opens them. ``gate_n`` rises through a pfet_01v8 of 0.42 um by 1 um and ``gate_p`` falls through an nfet_01v8 of 0.42 um by 4 um, so the gates reach 90% of their swing 55 ns to 100 ns after ``tsmp`` rises, and a node moves only as fast as its gate lets it while the top-plate switches hold the plates. At the sampling instant ``smp`` and ``smp_b`` switch strong devices, and both gates are 90% off within 1.9 ns of the falling edge of ``tsmp`` at every corner, sooner than the kit buffers on 0.7 pF and 1 pF of lvt gates turned them off before.
+At the start of a track the bottom plates of a side move from the state that the last conversion left, whose mean is the last sample, to the new input. An input that swings from one end of full scale to the other between two samples moves them by up to 1.2 V, and a plate on 9.2 kohm to ``vcm`` at ss_cold follows the attenuated step almost in full if the input gates close in a nanosecond. The inverters that drive the input gates are therefore weak on the edge that closes the gates and strong on the edge that opens them. ``gate_n`` rises through a pfet_01v8 of 0.42 um by 1 um and ``gate_p`` falls through an nfet_01v8 of 0.42 um by 4 um, so the gates reach 90% of their swing 57 ns to 104 ns after ``tsmp`` rises, and a node moves only as fast as its gate lets it while the top-plate switches hold the plates. At the sampling instant ``smp`` and ``smp_b`` switch strong devices, and both gates are 90% off within 2.0 ns of the falling edge of ``tsmp`` at every corner, sooner than the kit buffers on 0.7 pF and 1 pF of lvt gates turned them off before. The top-plate switches still open first: ``tsmp_b`` passes half the supply 0.36 ns to 0.56 ns after ``tsmp`` falls, while ``gate_n`` leaves 90% of the supply 0.47 ns to 0.65 ns after it and reaches 0.45 V, where the nfet of an input near ``avss`` turns off, 0.75 ns to 0.97 ns after it, and ``gate_p`` leaves 10% 0.74 ns to 1.01 ns after it (ff_hot to ss_cold, hand runs of ``sampler_track`` with these crossings added, not kept).
 
 A node that falls to a low input conducts through its nfet as soon as ``gate_n`` passes a threshold, while a node that rises to a high input waits for ``gate_p`` to fall below the input by a threshold. The falling side of a swing therefore moves first and the rising side follows, and the top plates' common mode dips by up to about 0.3 V and returns through the switches to ``vcm`` and the bias's follower well before the sampling instant. The strong pull-up of ``gate_p`` is 0.5 um long because a 0.15 um device leaked enough at 105 C to hold ``gate_p`` 86 mV above ``avss`` against the weak pull-down (hand run of the testbench below, not kept).
 
@@ -151,7 +151,7 @@ Sizes
      - turns the pfets off within 2 ns of ``tsmp`` at ss_cold; L = 0.5 um against its leakage into ``gate_p`` at 105 C
    * - ``gate_p`` driver, pull-down
      - nfet_01v8 0.42/4
-     - weak, and still brings ``gate_p`` within 2 mV of ``avss`` by the sampling instant at ss, 105 C and 1.62 V
+     - weak, and still brings ``gate_p`` within 3 mV of ``avss`` by the sampling instant at ss, 105 C and 1.62 V (2.5 mV in ``sampler_track`` at ss_hot, where the gates take 105 ns and 110 ns to 90% on)
    * - pull-up
      - pfet_01v8, W = units/16 um (8 um on 128 units), 0.42 um at least, L = 0.15 um
      - bit-8 half settles in under 10 ns at ss_cold, against 31 ns
@@ -162,8 +162,8 @@ Sizes
      - 8 x nfet_01v8 20/10
      - about 13 pF, holds ``vref`` through the bit-8 charge
    * - wire loads
-     - 20 fF on each input and on ``gate_n`` and ``gate_p``, 5 fF on ``vcm``
-     - estimates in ``sampler``; the DAC's wiring comes from its extracted layout
+     - 20 fF on each input, 40 fF on ``gate_n`` and ``gate_p``, 10 fF on ``tsmp_b``, 5 fF on ``vcm``
+     - estimates in ``sampler``, ``gate_n`` and ``gate_p`` at the inputs' rate for the 36 gates of both sides; the DAC's wiring comes from its extracted layout
 
 The input gates carry 160 um of lvt gate width on ``gate_n`` and 320 um on ``gate_p``, about 0.7 pF and 1 pF, which the drivers inside the cell switch. The logic's ``smp`` and ``smp_b`` drive only the drivers' gates, about 0.1 pF and 20 fF.
 
@@ -359,49 +359,49 @@ The testbench holds side P's bottom plates on ``avss`` and side N's on ``vref`` 
      - ss_cold
      - ff_hot
    * - highest plate (V)
-     - 0.974
-     - 1.267
-     - 0.983
+     - 0.975
+     - 1.266
+     - 0.984
    * - highest plate, earlier drive (V)
      - 1.175
      - 1.523
      - 1.054
    * - ``avdd`` less the highest plate (V)
-     - 0.826
-     - 0.353
-     - 0.997
+     - 0.825
+     - 0.354
+     - 0.996
    * - lowest plate (V)
-     - 0.625
-     - 0.753
-     - 0.608
+     - 0.615
+     - 0.755
+     - 0.607
    * - lowest plate, earlier drive (V)
      - 0.758
      - 0.638
      - 0.846
    * - ``gate_n`` and ``gate_p`` 90% on (ns)
-     - 66.9, 57.2
-     - 98.2, 55.8
-     - 54.7, 61.7
+     - 70.3, 60.2
+     - 103.6, 59.0
+     - 57.2, 64.8
    * - ``gate_n`` and ``gate_p`` 90% off after ``tsmp`` (ns)
-     - 0.81, 1.40
-     - 1.05, 1.90
-     - 0.80, 1.23
+     - 0.82, 1.43
+     - 1.07, 1.95
+     - 0.81, 1.26
    * - the same, earlier drive (ns)
      - 1.78, 3.05
      - 1.95, 4.87
      - 1.73, 2.82
    * - gates from their rails before sampling (mV)
-     - 0.01, 0.01
-     - 0.05, 0.01
-     - 0.03, 0.03
+     - 0.02, 0.02
+     - 0.08, 0.01
+     - 0.03, 0.04
    * - tracking error before sampling (LSB)
-     - 0.00002
-     - 0.0004
+     - 0.00003
+     - 0.0009
      - 0.00001
    * - top plates' common mode against ``vcm`` before sampling (LSB)
      - 0.001
-     - -0.100
-     - 0.0003
+     - -0.112
+     - 0.0004
 
 The input settles within 0.001 LSB of the 0.25 LSB that the track allows at ss_cold. The common-mode dip of the first tens of nanoseconds pulls ``vcm`` down with the plates (to 0.64 V at tt in a hand run of the testbench that also watched ``vcm`` and the preamplifier's tail, not kept) and briefly takes the preamplifier's tail out of saturation. Both recover within about 100 ns, long before the sampling instant, and the latch is not clocked during the track.
 
@@ -410,9 +410,47 @@ Top plates in the converter (``conversion``, ``conversion_fullscale``)
 
 ``conversion`` prints the lowest top plate from the first sampling instant after the release, which it finds as the first falling edge of ``tsmp`` after ``pd`` falls, and the highest top plate from the release on, so that the start of every track, the first included, is covered. ``top_headroom_v`` is the mean of ``avdd`` over the same time less the highest plate. ``track_error_lsb`` is the largest distance of the 128-unit nodes and the LSB unit of either side from their input 1 ns before the last sampling instant. ``conversion_fullscale`` is the same deck with ``fullscale=1``, which alternates the centres of codes 4 and 1019, so every sample swings from one end of full scale to the other. The rows ``fullscale_top_headroom``, ``fullscale_top_min`` and ``fullscale_levels`` hold it at ss_cold, where the switches to ``vcm`` are weakest and ``avdd`` is lowest. Runs: ``signoff sim signoff/sar_adc.toml conversion --corner tt,ss_cold,ff_hot`` and ``signoff sim signoff/sar_adc.toml conversion_fullscale --corner tt,ss_cold,ff_hot --at fullscale=1 --samples 0``, with the extracted DAC.
 
-FULLSCALE_TABLE
+``signoff sim signoff/sar_adc.toml conversion_fullscale --corner ss_cold,tt,ff_hot --at fullscale=1 --samples 0 -j 3`` read:
 
-Before the gate drivers, ``conversion_fullscale`` read 1.549 V as the highest plate at ss_cold, 1.438 V at tt and 1.417 V at ff_hot, with every code right, from the start of a track (``signoff sim tb/crossings.toml conversion_fullscale --corner ss_cold,tt,ff_hot --at fullscale=1 --samples 0``). With the drivers the highest plate of a full-scale input comes during the conversion, after the reset to mid-scale, where the top plate of the side whose input is near ``avss`` lies about the attenuated 0.6 V above ``vcm``.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - codes
+     - 4 and 1019 in turn, all eight right
+     - 4 and 1019 in turn, all eight right
+     - 4 and 1019 in turn, all eight right
+   * - ``top_max_v``, highest plate from the release (V)
+     - 1.442
+     - 1.461
+     - 1.422
+   * - ``top_headroom_v``, ``avdd`` less the highest plate (V)
+     - 0.358
+     - 0.159
+     - 0.558
+   * - ``top_min_v``, lowest plate from the first sampling instant (V)
+     - 0.487
+     - 0.388
+     - 0.537
+   * - ``track_error_lsb``, 1 ns before the last sampling instant (LSB)
+     - 0.00004
+     - 0.0009
+     - 0.00003
+   * - ``tail_vds_min_v``, preamplifier tail (V)
+     - 0.068
+     - 0.206
+     - 0.105
+   * - CPU time of the run (s)
+     - 220
+     - 206
+     - 216
+
+The highest plate comes 34 ns to 47 ns after a sampling instant at every corner, during a conversion. The lowest tail voltage at tt and ff_hot comes in the first tens of nanoseconds of a track, in the common-mode dip described under Start of a track (``sampler_track``), and at ss_cold during a conversion.
+
+Before the gate drivers, ``conversion_fullscale`` read 1.549 V as the highest plate at ss_cold, at the start of a track, and 1.438 V at tt and 1.417 V at ff_hot, during a conversion, with every code right (``signoff sim tb/crossings.toml conversion_fullscale --corner ss_cold,tt,ff_hot --at fullscale=1 --samples 0``). With the drivers the highest plate of a full-scale input comes during the conversion, after the reset to mid-scale, where the top plate of the side whose input is near ``avss`` lies about the attenuated 0.6 V above ``vcm``.
 
 Leakage of the input gates at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -14,7 +14,7 @@ GATE_DRIVERS = [
     ("MDNP", "pfet_01v8", "gate_n", "smp_b", 0.42, 1.0, 1, "weak: gate_n rises over about 100 ns at ss_cold"),
     ("MDNN", "nfet_01v8", "gate_n", "smp_b", 6.0, 0.15, 2, "opens the nfets within about 1 ns of tsmp"),
     ("MDPP", "pfet_01v8", "gate_p", "smp", 24.0, 0.5, 4, "opens the pfets within 2 ns of tsmp; L = 0.5 against its leakage into gate_p at 105 C"),
-    ("MDPN", "nfet_01v8", "gate_p", "smp", 0.42, 4.0, 1, "weak, but gate_p is within 2 mV of avss by the sampling instant at ss, 105 C"),
+    ("MDPN", "nfet_01v8", "gate_p", "smp", 0.42, 4.0, 1, "weak, but gate_p is within 3 mV of avss by the sampling instant at ss, 105 C"),
 ]
 
 # top-plate switches: name, plate, other side, nfet width, pfet width and length
