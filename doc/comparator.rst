@@ -72,7 +72,7 @@ Latch
      - larger than minimum for their share of the offset; 0.5 um long cut the latch's sigma by only 2% and slowed its resolution at ss_cold from 2.9 ns to 4.0 ns
    * - cross-coupled pfets
      - W = 4 um, L = 0.3 um
-     - at 2/0.15 um they set most of the latch's offset at ff_hot (see Latch share of the offset)
+     - at 2/0.15 um they set most of the latch's offset at ff_hot (see Latch share of the offset); 4/0.3 um slow the resolution at ss_cold from 1.75 ns to 2.99 ns
    * - precharge pfets
      - W = 1 um, L = 0.15 um
      - on ``oa``, ``ob`` and the pair's drains
@@ -90,7 +90,7 @@ Offset
 
 Offsets are counted at the converter input. The ``comparator_offset`` testbench tracks a differential input on every bottom plate of the real ``cdac`` and ``sampler`` cells, opens the top-plate switches from a kit buffer, returns the bottom plates to the common mode as the reset to mid-scale does, and lets the comparator make its first decision. The input at which that decision changes is found by bisection over +/- 8 mV to 0.016 mV, each step a fresh run, so the figure carries the DAC's top-plate attenuation at the corner, the preamplifier's own input capacitance and the charge of the top-plate switches. A second ``latch`` in the same runs, driven through 100 kohm at the preamplifier's output common mode, gives the latch's own offset. The testbench keeps 0.2 ns time points through each decision (see Decision time step).
 
-The record of 30 fixed-seed samples at each corner is in the Comparator mismatch record, made by ``make offset``. Its sigma is held to the 1.5 mV of the plan by the row ``offset_sigma`` of the offset configuration in ``tb/``, which CI does not run. The run took 69 CPU-minutes on three cores (23 minutes of wall time).
+The record of 30 fixed-seed samples at each corner is in the Comparator mismatch record, made by ``make offset`` with the latch's cross-coupled pfets at 4 um by 0.3 um and the sampler with its gate drivers. Its sigma is held to the 1.5 mV of the plan by the row ``offset_sigma`` of the offset configuration in ``tb/``, which CI does not run. The same run with the former 2/0.15 um pfets took 66 CPU-minutes on two cores (33 minutes of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -100,24 +100,34 @@ The record of 30 fixed-seed samples at each corner is in the Comparator mismatch
      - ss_cold
      - ff_hot
    * - offset sigma at the converter input, 30 samples (mV, limit 1.5)
-     - 0.787
-     - 0.756
-     - 0.844
+     - 0.842
+     - 0.771
+     - 0.942
    * - latch alone, sigma at its input, 30 samples (mV)
-     - 1.625
-     - 1.426
-     - 2.420
+     - 2.017
+     - 1.905
+     - 2.221
+   * - top-plate attenuation, mean of the samples
+     - 0.7730
+     - 0.8134
+     - 0.7198
    * - latch share at the converter input, latch sigma / (gain x attenuation) (mV)
-     - 0.187
-     - 0.150
-     - 0.305
+     - 0.228
+     - 0.198
+     - 0.275
+   * - a third of the total (mV)
+     - 0.281
+     - 0.257
+     - 0.314
 
-The gain in the last row is the ``preamp`` gain at the corner without mismatch (11.4, 11.8 and 11.2). The latch's share stays below a third of the plan's 1.5 mV at every corner. Against a third of the measured total it holds at tt and ss_cold, and at ff_hot it is 0.305 mV against 0.281 mV, 36% of the total rather than 33%.
+The gain in the share is the ``preamp`` gain at the corner without mismatch (11.4, 11.8 and 11.2). The latch's share is below a third of the total at every corner, 27%, 26% and 29% (see Latch share of the offset, which also compares the same seeds with the former pfets).
+
+The offset configuration takes ``cdac`` as its schematic, which since the DAC was drawn carries no wiring, so the record's attenuation is above that of the extracted DAC in the converter (0.709, 0.756 and 0.652 in ``comparator_offset`` of ``signoff/sar_adc.toml``, below). The comparator's own offset divided by the extracted attenuation would give a sigma of about 0.92, 0.83 and 1.04 mV at the converter input, still under 1.5 mV. The latch's share of the total does not depend on the attenuation.
 
 Results
 -------
 
-All figures come from the schematic, one run per corner with ``signoff sim signoff/sar_adc.toml BENCH --corner tt,ss_cold,ff_hot``. Noise is an estimate from ``.noise`` of the preamplifier with the latch in precharge as its load: the output noise integrated from 1 kHz to 100 GHz, divided by the low-frequency gain. The latch's own noise is not included. The same figure divided by the top-plate attenuation is the noise at the converter input, against the plan's 0.6 mV rms.
+All figures come from the schematic, one run per corner with ``signoff sim signoff/sar_adc.toml BENCH --corner tt,ss_cold,ff_hot --samples 0``, in which ``comparator_offset`` takes the DAC as drawn and extracted. Noise is an estimate from ``.noise`` of the preamplifier with the latch in precharge as its load: the output noise integrated from 1 kHz to 100 GHz, divided by the low-frequency gain. The latch's own noise is not included. The same figure divided by the top-plate attenuation is the noise at the converter input, against the plan's 0.6 mV rms.
 
 .. list-table::
    :header-rows: 1
@@ -169,26 +179,28 @@ All figures come from the schematic, one run per corner with ``signoff sim signo
      - 231
    * - top-plate attenuation near the threshold
      - ``comparator_offset``
-     - 0.762
-     - 0.804
-     - 0.707
+     - 0.709
+     - 0.756
+     - 0.652
    * - input-referred noise at the converter input (uV rms, estimate)
      - both
-     - 255
-     - 194
-     - 327
+     - 274
+     - 207
+     - 354
    * - offset, no mismatch (mV at the converter input)
      - ``comparator_offset``
      - 0.008
      - -0.008
-     - 0.039
+     - 0.023
    * - resolution at 0.1 mV from the threshold (ns)
      - ``comparator_offset``
-     - 1.08
-     - 1.74
-     - 1.10
+     - 1.47
+     - 2.99
+     - 1.27
 
 The settling figure is ln(1000) time constants of the ``.ac`` bandwidth, which is the small-signal bound. After the bit-8 step the preamplifier's outputs limit at about 0.6 V and have to come back to the residue of half an LSB, about 10 mV at its output, which takes about 4 time constants.
+
+The cross-coupled pfets of 4 um by 0.3 um slowed the resolution at 0.1 mV from 1.08, 1.75 and 1.11 ns with the former 2/0.15 um pfets to 1.47, 2.99 and 1.27 ns (the same runs in a copy of the tree with the former latch, not kept). At ss_cold the last decisions of a conversion still reach ``cmp`` 4.6 ns into their 8 ns windows (``signoff sim tb/time_step.toml conversion_half --corner ss_cold --samples 0``). The ``preamp`` figures are the same with either latch, which is in precharge there, so the noise estimate stands.
 
 The ``preamp`` testbench drives ``vbn`` from ``bias``, centres the input on the bias cell's own ``vcm`` through 100 ohm, and loads the outputs with the latch in precharge. Its tail current is read from a meter on the preamplifier's own supply. The gain and bandwidth come from ``.ac``, and the input capacitance from the current into one input under a differential drive at 1 MHz.
 
