@@ -403,10 +403,10 @@ The testbench holds side P's bottom plates on ``avss`` and side N's on ``vref`` 
      - -0.112
      - 0.0004
 
-The input settles within 0.001 LSB of the 0.25 LSB that the track allows at ss_cold. The common-mode dip of the first tens of nanoseconds pulls ``vcm`` down with the plates (to 0.64 V at tt in a hand run of the testbench that also watched ``vcm`` and the preamplifier's tail, not kept) and briefly takes the preamplifier's tail out of saturation. Both recover within about 100 ns, long before the sampling instant, and the latch is not clocked during the track.
+The input settles within 0.001 LSB of the 0.25 LSB that the track allows at ss_cold. At the seven crossings of ``tb/crossings.toml`` (``signoff sim tb/crossings.toml sampler_track --corner ss_hot,ff_cold,ff_hot_low --samples 0`` and the same at ss_cold_dvdd_low, ss_cold_dvdd_high, ss_cold_rc_low and ff_hot_rc_high) the highest plate is at most 1.325 V, 0.295 V below ``avdd`` at ss_cold with ``dvdd`` 50 mV above it, the gates are 90% on within 110 ns (ss_hot) and 90% off within 1.95 ns, and the tracking error is at most 0.0009 LSB. The common-mode dip of the first tens of nanoseconds pulls ``vcm`` down with the plates (to 0.64 V at tt in a hand run of the testbench that also watched ``vcm`` and the preamplifier's tail, not kept) and briefly takes the preamplifier's tail out of saturation. Both recover within about 100 ns, long before the sampling instant, and the latch is not clocked during the track.
 
 Top plates in the converter (``conversion``, ``conversion_fullscale``)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``conversion`` prints the lowest top plate from the first sampling instant after the release, which it finds as the first falling edge of ``tsmp`` after ``pd`` falls, and the highest top plate from the release on, so that the start of every track, the first included, is covered. ``top_headroom_v`` is the mean of ``avdd`` over the same time less the highest plate. ``track_error_lsb`` is the largest distance of the 128-unit nodes and the LSB unit of either side from their input 1 ns before the last sampling instant. ``conversion_fullscale`` is the same deck with ``fullscale=1``, which alternates the centres of codes 4 and 1019, so every sample swings from one end of full scale to the other. The rows ``fullscale_top_headroom``, ``fullscale_top_min`` and ``fullscale_levels`` hold it at ss_cold, where the switches to ``vcm`` are weakest and ``avdd`` is lowest. Runs: ``signoff sim signoff/sar_adc.toml conversion --corner tt,ss_cold,ff_hot`` and ``signoff sim signoff/sar_adc.toml conversion_fullscale --corner tt,ss_cold,ff_hot --at fullscale=1 --samples 0``, with the extracted DAC.
 

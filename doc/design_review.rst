@@ -85,13 +85,13 @@ The plan was read against the specification before any circuit was built, again 
    * - R15
      - At a 1 ns maximum step the gate view read every level 1 LSB off, because each level has one decision on a 0.5 LSB residue and the first nanosecond of regeneration carries about 1 mV of numerical error.
      - serious
-     - The converter decks bound the step in the few nanoseconds after each latch clock edge of the decision cycles, and read the same codes as a run at half that step.
+     - The converter decks bound the step in the few nanoseconds after each latch clock edge of the decision cycles, the gate view also across every clock edge where its flip-flops switch (note Clock edges in the gate view), and read the same codes as a run at half that step.
      - `function_typical` at 0 LSB; `conversion` and `conversion_gates` at tt at two steps, in the run record
    * - R16
      - The offset budget left out the attenuation of the pfet_01v8_lvt pair's own gate capacitance: 2.4 mV of sigma at the comparator, about 2.8 mV at the converter input, and `dc_levels_mismatch` at exactly 4 LSB at ff_hot.
      - serious
      - nfet_01v8 preamplifier pair with poly loads to `avdd`, an NMOS-input StrongARM, `vcm` at 0.9 to 1.0 V, and a target of 1.5 mV sigma at the converter input at every corner.
-     - 30-sample offset record at each corner in the Comparator page; `dc_levels_mismatch` with 1 LSB of margin
+     - `make offset` (row `offset_sigma` of `tb/offset.toml`, outside CI), 30 samples at each corner with the latch's 4/0.3 um pfets: 0.842, 0.771 and 0.942 mV at tt, ss_cold and ff_hot, the latch's share 27%, 26% and 29% of the total (Comparator mismatch record, note Latch share of the offset); `dc_levels_mismatch`, worst 1 LSB in nine samples with the extracted DAC
    * - R17
      - Units of one group sharing a met3 plate put the top-plate strap over gaps of the group's own net, so the mid-scale code gains about 2 fF, 0.74 LSB at tt and 0.98 LSB at ff_hot before any mismatch.
      - serious
@@ -101,7 +101,7 @@ The plan was read against the specification before any circuit was built, again 
      - Top plates float in power-down and start the first track about 0.45 V below `avss` at ss_cold, and a `top_min_v` taken from the release would start at its own limit.
      - moderate
      - Top plates held at `avss` in power-down; `top_min_v` taken from the first sampling instant after release.
-     - `conversion` at ss_cold (`top_min_v`); `pd_current` at ff_hot
+     - row `fullscale_top_min` (`conversion_fullscale.top_min_v` at ss_cold, 0.388 V with a full-scale swing between every two samples) and `top_min_v` of `conversion` at every corner (0.421 V at ss_cold); `pd_current` at ff_hot, with the top plates 0.3 uV above `avss` in power-down
    * - R19
      - The kit's Magic MIM generator raises a 1.0 um request to 2.0 um with only a message, so the units would be about 9 fF and LVS would fail on w and l.
      - moderate

@@ -18,7 +18,7 @@ Port                       Direction Function
 ``valid``                  out       high for cycle 15 of every conversion
 ``latch_clk``              out       comparator clock, high while ``clk`` is low in cycles 5 to 14
 ``tsmp``                   out       top-plate switches, high while tracking and outside a conversion
-``smp``, ``smp_b``         out       input switches, ``tsmp`` gated with ``track`` one gate later
+``smp``, ``smp_b``         out       input switches through the sampler's gate drivers, ``tsmp`` gated with ``track`` one gate later
 ``up_b_p_<i>``             out       pull-up of P-side bottom-plate node i to ``vref``, active low
 ``down_p_<i>``             out       pull-down of P-side node i to ``avss``, active high
 ``up_b_n_<i>``             out       pull-up of N-side node i, active low
@@ -98,7 +98,7 @@ Every cell is an instance of the kit's own subcircuit, called by name, with ``VP
 Co-simulation view
 ~~~~~~~~~~~~~~~~~~
 
-The port buffers and the two gates of the input switches stay as kit transistors. ``sar_core`` runs in Icarus under ``d_cosim`` with the kit's functional models and zero delay. The three inputs reach it through ``adc_bridge`` with one threshold at half of ``dvdd`` (``in_low`` equal to ``in_high``) and 10 ps delays. The outputs leave it through ``dac_bridge`` at 0 and ``dvdd`` with 0.1 ns edges, and ``d_cosim`` adds 10 ps. The bridge levels follow the global parameter ``dvdd``, which every deck must define. Each input net also carries the Liberty input capacitance of the co-simulated pins that it drives (72 fF on the clock).
+The port buffers and the two gates of the input switches stay as kit transistors. ``sar_core`` runs in Icarus under ``d_cosim`` with the kit's functional models and zero delay. The three inputs reach it through ``adc_bridge`` with one threshold at half of ``dvdd`` (``in_low`` equal to ``in_high``) and 10 ps delays. The outputs leave it through ``dac_bridge`` at 0 and ``dvdd`` with 0.1 ns edges, and ``d_cosim`` adds 2 ps (see Co-simulation step back). The bridge levels follow the global parameter ``dvdd``, which every deck must define. Each input net also carries the Liberty input capacitance of the co-simulated pins that it drives (72 fF on the clock).
 
 The co-simulated top has three output ports of exactly 32 bits (``word_0`` to ``word_2``): the flag, the core's outputs in the subcircuit's order and ten zero bits. ngspice's Icarus interface reads one 32-bit word of a port and can hang on a narrower one (see Co-simulation port widths).
 
