@@ -1,14 +1,9 @@
 Converter time step
 ===================
 
-Both converter decks bound the time step while the comparator decides. A PWL source on a node of its own (``benches/decision_steps.inc``, typed out by ``scripts/decision_steps.py`` from the clock and the ``pd`` release in the testbench) puts a breakpoint every 0.4 ns for 8 ns from the falling clock edge of each decision cycle. ngspice starts the step after a breakpoint at a tenth of the spacing, so no step in these windows exceeds about 0.2 ns. Elsewhere the decks run ``tran 1n 9.4u 0 10n``, and the clock edges, the logic's outputs and the truncation error set the step. The gate view (``conversion_gates``) also includes ``benches/clock_steps.inc`` from the same script, with a breakpoint every 0.4 ns for 2.4 ns from each rising clock edge up to the end of the last conversion, which holds the steps through those edges to the same 0.2 ns. The co-simulated deck sets ``.options xtrtol=7``, because ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device. Both views then run at the truncation tolerance of 7.
+Both converter decks bound the time step while the comparator decides. A PWL source on a node of its own (``benches/decision_steps.inc``, typed out by ``scripts/decision_steps.py`` from the clock and the ``pd`` release in the testbench) puts a breakpoint every 0.4 ns for 8 ns from the falling clock edge of each decision cycle. ngspice starts the step after a breakpoint at a tenth of the spacing, so no step in these windows exceeds about 0.2 ns. Elsewhere the decks run ``tran 1n 9.4u 0 10n``, and the clock edges, the logic's outputs and the truncation error set the step. The gate view (``conversion_gates``) also includes ``benches/clock_steps.inc`` from the same script, with a breakpoint every 0.4 ns for 2.4 ns from each rising clock edge up to the end of the last conversion, which holds the steps through those edges to the same 0.2 ns (see Clock edges in the gate view). The co-simulated deck sets ``.options xtrtol=7``, because ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device. Both views then run at the truncation tolerance of 7.
 
 With ``tran 1n 9.4u`` and no windows, the gate view with the first comparator read every level one code off, while the co-simulated view read all eight correctly. Every level has one decision on a residue of 0.5 LSB, 1.17 mV at the input, and a 1 ns step leaves about 1 mV of numerical error in the first nanosecond of regeneration (see Decision time step). The windows are 8 ns long because with 5 ns windows the last decisions of a conversion at ss_cold reached ``cmp`` after the window had ended (Run record, Decision time step).
-
-Clock edges in the gate view
-----------------------------
-
-With a maximum step of 2 ns outside the windows and no breakpoints at the rising clock edges, ``conversion_gates`` at tt read 271 for the level of code 259, with the other seven levels correct (hand run of the deck with ``tran 1n 9.4u 0 2n``, not kept). At the rising edge that should have taken the sequencer's count from 15 to 0, ngspice crossed the edge in steps of 0.2 ns, 0.4 ns and 0.4 ns. Within the last step the count flops switched and the new count reached their inputs, and bit 2 kept its 1, although its input had been 0 for 60 ns. The third conversion therefore started four cycles early and tracked its input for 31 ns instead of 281 ns, so its sample lay far from the input. The same deck with the 10 ns step outside the windows read all eight levels, but it still crossed some rising edges in steps of up to 0.375 ns, so the correct reading came from where the steps happened to fall. With the breakpoints of ``benches/clock_steps.inc`` no step within 2.4 ns of a covered rising edge exceeds 0.213 ns. The co-simulated view has no such hazard, because its flops are in Icarus.
 
 Half-step check
 ---------------

@@ -260,7 +260,7 @@ The co-simulated deck now sets ``.options xtrtol=7``, and both converter decks r
      - 851 s
      - 842 s
 
-The earlier ss_cold and ff_hot runs ran together (``--corner ss_cold,ff_hot -j 2``), and their CPU times were read from ``/proc`` every 2 s. The earlier ``conversion_fullscale`` and ``conversion_gates`` figures come from hand runs of the older deck beside the new one (not kept). Every code is unchanged: the eight levels read 42, 149, 259, 426, 597, 764, 874 and 981 at tt, ss_cold and ff_hot, and the full-scale run read 4 and 1019 in turn. The gate view at tt reads all eight levels, where the older deck read 271 for the level of code 259 (see Converter time step, Clock edges in the gate view). ``conversion_gates.power_uw`` is 85.05 uW.
+The earlier ss_cold and ff_hot runs ran together (``--corner ss_cold,ff_hot -j 2``), and their CPU times were read from ``/proc`` every 2 s. The earlier ``conversion_fullscale`` and ``conversion_gates`` figures come from hand runs of the older deck beside the new one (not kept). Every code is unchanged: the eight levels read 42, 149, 259, 426, 597, 764, 874 and 981 at tt, ss_cold and ff_hot, and the full-scale run read 4 and 1019 in turn. The gate view at tt reads all eight levels, where the older deck read 271 for the level of code 259 (see Clock edges in the gate view). ``conversion_gates.power_uw`` is 85.05 uW.
 
 .. list-table::
    :header-rows: 1
