@@ -3,6 +3,8 @@ Run record
 
 Figures of the converter benches and the cost of every run. The figures below come from one ``bash .ci/run`` on a clean clone of the commit that joined the second comparator, the drawn DAC and the decision windows (62695cb), with an empty HOME and ``SIGNOFF_JOBS=4`` on 8 cores while three other simulations shared the machine. Every converter run there simulates ``cdac`` as drawn and extracted with capacitance only (the run's ``cells.spice`` holds its 1,220 extracted capacitors), and the other analog blocks and the logic's port buffers as schematic netlists. signoff's own table of values labels these rows ``schematic``, after the blocks that are not drawn. ngspice runs on one thread, so CPU time is that thread's.
 
+The sampler's gate drivers and the latch's 4/0.3 um pfets moved some figures. Those come from one ``bash .ci/run`` on a clean clone of the commit that added them and the gate view's clock-edge breakpoints (d9dc040), with an empty HOME and ``SIGNOFF_JOBS=3`` on 8 cores while other simulations shared the machine, and the earlier figure follows in brackets. The rows ``fullscale_top_headroom``, ``fullscale_top_min`` and ``fullscale_levels`` are new in that run. The same figures came out of the separate ``signoff sim`` runs of each bench named in the Sampler and capacitor DAC and Comparator pages.
+
 Converter figures
 -----------------
 
@@ -21,8 +23,8 @@ Converter figures
      - 2
    * - ``conversion.error_lsb``, seeds 1, 2, 3
      - 0, 1, 1
-     - 0, 1, 0
-     - 0, 1, 1
+     - 0, 1, 1 (0, 1, 0)
+     - 1, 1, 1 (0, 1, 1)
      - 4
    * - ``conversion.wake_us``
      - 2.036
@@ -31,18 +33,18 @@ Converter figures
      - 3
    * - ``conversion.top_min_v`` (V), from the first sampling instant
      - 0.522
-     - 0.418
-     - 0.571
+     - 0.421 (0.418)
+     - 0.572 (0.571)
      - none
    * - ``conversion.top_max_v`` (V), from the release
-     - 1.402
-     - 1.422
-     - 1.382
+     - 1.405 (1.402)
+     - 1.424 (1.422)
+     - 1.387 (1.382)
      - none
    * - ``conversion.tail_vds_min_v`` (V)
-     - 0.187
-     - 0.083
-     - 0.263
+     - 0.180 (0.187)
+     - 0.079 (0.083)
+     - 0.255 (0.263)
      - none
    * - ``conversion.cosim_unknowns``
      - 0
@@ -52,7 +54,7 @@ Converter figures
    * - ``pd_current.ipd_na``
      -
      -
-     - 1.00
+     - 1.01 (1.00)
      - 200 (stretch 50)
    * - ``pd_current.cosim_unknowns``
      -
@@ -75,17 +77,32 @@ Converter figures
      -
      - 2
    * - ``conversion_gates.power_uw``
-     - 85.1
+     - 85.3 (85.1)
      -
      -
      - 180
+   * - ``conversion_fullscale.top_headroom_v`` (V)
+     -
+     - 0.159
+     -
+     - at least 0
+   * - ``conversion_fullscale.top_min_v`` (V)
+     -
+     - 0.388
+     -
+     - at least 0
+   * - ``conversion_fullscale.error_lsb``
+     -
+     - 0
+     -
+     - 2
    * - ``dac_nodes.step_error_lsb`` (``signoff/cdac.toml``)
-     - -0.020
+     - -0.024 (-0.020)
      - -0.020
      - -0.032
      - +/-0.1
 
-Each mismatch sample that missed a level by 1 LSB read every level one code low, a pure offset. In power-down the top plates sit 0.4 mV above ``avss`` (``pd_current``). ``tail_vds_min_v`` is a dip of a few nanoseconds at each bottom-plate reset.
+Each mismatch sample that missed a level by 1 LSB read every level one code low, a pure offset. In power-down the top plates sit 0.3 uV above ``avss`` (``pd_current``; 0.4 uV before the gate drivers). The drivers add about 10 pA to the power-down current (0.999 nA with the sampler before them, a hand run in a copy of the tree). ``tail_vds_min_v`` is a dip of a few nanoseconds at each bottom-plate reset.
 
 Cost of each run
 ----------------
@@ -127,6 +144,8 @@ CPU time and peak memory of every ngspice run of that CI run, read from ``/proc`
 The ngspice runs add up to 6,028 s. The whole ``.ci/run`` took 27 min 39 s of wall time and 6,102 s (102 CPU-minutes) of user and system time, build, tests, Magic, KLayout and Netgen included, against the 180 CPU-minutes of the plan (Budgets). The nominal conversions ran beside ``conversion_gates`` and up to six other simulations and took about a quarter longer than the same deck in a lighter load (363 s each for the four runs at ff_hot of ``signoff sim signoff/sar_adc.toml conversion --corner ff_hot -j 4``). The tests passed (87), ``signoff run signoff/cdac.toml`` ended ``SIGNOFF PASS`` and ``signoff run signoff/sar_adc.toml`` ended ``SIGNOFF OPEN``, with only the model, logic-bench and flow rows open.
 
 The CI run before it, on the same code with the converter time-outs still at 8 minutes, lost three ``conversion`` runs to the time-out while the machine was shared, so every converter bench now has a time-out of about three times its CPU time (``conversion`` 20 minutes, ``conversion_gates`` 45, ``pd_current`` 10).
+
+In the CI run of d9dc040 a ``conversion`` took 208 to 278 s nominal or with mismatch (552 MB), ``conversion_fullscale`` at ss_cold 275 s (552 MB), ``conversion_gates`` 923 s (1.72 GB), ``pd_current`` 36 s, ``bias_startup`` under 1 s each and ``dac_nodes`` 9 to 11 s (432 MB). The ngspice runs add up to 3,994 s, and the whole ``.ci/run`` took 24 min 16 s of wall time and 4,056 s (68 CPU-minutes) of user and system time. With at most three of its own simulations at once the conversions took about half as long as in the run above, so the two totals compare the machine's load more than the decks. The row ``conversion_fullscale`` adds one conversion, and the clock-edge breakpoints left ``conversion_gates`` within its former cost (834 s in a separate run). The tests passed (89), ``signoff/cdac.toml`` ended ``SIGNOFF PASS`` and ``signoff/sar_adc.toml`` ``SIGNOFF OPEN`` with 12 of 24 rows met and only the model, logic-bench and flow rows open.
 
 First landing
 -------------
@@ -226,6 +245,30 @@ Each run stays inside its share in the plan (Budgets), about 3.5 CPU-minutes for
 ``bash .ci/run`` on a clean clone of the commit that first added this section, with an empty HOME and ``SIGNOFF_JOBS=2``, took 26 min 47 s of wall time and 3,195 s (53 min) of CPU, build and tests included, against 3,695 s for the CI run above. The 59 tests passed, and ``signoff run`` ended ``SIGNOFF OPEN`` with the same 9 of 21 rows met: ``function_typical`` 0 LSB, ``dc_levels`` 0 LSB, ``dc_levels_mismatch`` 4 LSB (ff_hot, seed 2), ``wake`` 2.04 us, ``power`` 66.9 uW, ``pd_current`` 1.1 nA, ``bias_startup`` 0.50 us, ``cosim_clean`` and ``cosim_clean_pd`` 0. The mismatch errors were 1, 2, 2 at tt and at ss_cold and 2, 4, 3 at ff_hot, where seed 3 moved from 2 to 3 LSB against the 1 ns step.
 
 The three mismatch samples at ff_hot were also run at half of every step (``signoff sim tb/time_step.toml conversion_half --corner ff_hot --samples 3 -j 2``, 887 s of CPU for the three). Seeds 1 and 2 read the same eight codes at both steps. Seed 3 read 39, 148, 258, 423, 596, 761, 871 and 980 at half the step against 39, 146, 256, 423, 594, 762, 871 and 978, so five of its codes moved by one or two, while its worst error stayed at 3 LSB. Under mismatch the offset moves the residues, so some decisions fall within a fraction of an LSB of the threshold, where a smaller step can still change them. The figure that the row judges was the same at both steps.
+
+After the sampler's gate drivers the gate view at the bounded step read 269 for code 259 at tt, because a flip-flop of the sequencer was resolved wrongly under a 0.4 ns step across a clock edge (see Clock edges in the gate view). ``conversion_gates`` now also includes ``benches/clock_steps.inc``, breakpoints every 0.4 ns for 2 ns from the start of every rising clock edge after the release and of the falling edge of each sampling cycle, and ``make time_step`` halves them. With the 4/0.3 um latch pfets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Codes
+     - latest ``cmp`` transition from the window start
+     - CPU time
+   * - ``signoff sim signoff/sar_adc.toml conversion_gates --corner tt --samples 0``
+     - 42, 149, 259, 426, 597, 764, 874, 981
+     -
+     - 834 s
+   * - ``signoff sim tb/time_step.toml conversion_gates_half --corner tt --samples 0``
+     - 42, 149, 259, 426, 597, 764, 874, 981
+     - 3.37 ns, every latch clock pulse in its window
+     - 1,277 s
+   * - ``signoff sim tb/time_step.toml conversion_half --corner ss_cold --samples 0``
+     - 42, 149, 259, 426, 597, 764, 874, 981
+     - 4.62 ns, every latch clock pulse in its window
+     - 246 s
+
+``conversion_gates_half`` read 85.1 uW of power, against 85.3 uW at the bounded step. The gate view without the clock-edge breakpoints read 269 for code 259 in 922 s, and all eight at half the step in 1,117 s.
 
 Runs outside CI
 ---------------

@@ -24,16 +24,19 @@ The transistor rows below come from one `bash .ci/run` on a clean clone of this 
 | `dc_levels` | `conversion.error_lsb`, tt, ss_cold, ff_hot | 0 LSB | 2 LSB | extracted DAC, other blocks schematic, logic co-simulated |
 | `dc_levels_mismatch` | `conversion.error_lsb`, 3 seeds a corner | 1 LSB | 4 LSB | extracted DAC, other blocks schematic, logic co-simulated |
 | `wake` | `conversion.wake_us` | 2.04 us | 3 us | extracted DAC, other blocks schematic, logic co-simulated |
-| `power` | `conversion_gates.power_uw`, tt | 85.1 uW | 180 uW | extracted DAC, other blocks schematic, logic as transistors |
+| `power` | `conversion_gates.power_uw`, tt | 85.3 uW | 180 uW | extracted DAC, other blocks schematic, logic as transistors |
 | `pd_current` | `pd_current.ipd_na`, ff_hot | 1.0 nA | 200 nA (stretch 50 nA) | extracted DAC, other blocks schematic, logic co-simulated |
 | `bias_startup` | `bias_startup.settle_us` | 0.62 us (ss_cold) | 1.0 us | schematic |
 | `cosim_clean`, `cosim_clean_pd` | `cosim_unknowns` | 0 | 0 | extracted DAC, other blocks schematic, logic co-simulated |
+| `fullscale_top_headroom` | `conversion_fullscale.top_headroom_v`, ss_cold | 0.159 V | at least 0 | extracted DAC, other blocks schematic, logic co-simulated |
+| `fullscale_top_min` | `conversion_fullscale.top_min_v`, ss_cold | 0.388 V | at least 0 | extracted DAC, other blocks schematic, logic co-simulated |
+| `fullscale_levels` | `conversion_fullscale.error_lsb`, ss_cold | 0 LSB | 2 LSB | extracted DAC, other blocks schematic, logic co-simulated |
 | `cdac` drawn | DRC (Magic, KLayout), LVS | 0 errors, match | 0, match | layout |
 | `dac_step_error` (`signoff/cdac.toml`) | `dac_nodes.step_error_lsb` | -0.032 LSB (ff_hot) | +/-0.1 LSB | extracted DAC |
 | `sndr`, `enob`, `dnl`, `missing_codes`, `model_agreement` | | not built | | model |
 | `logic_bench`, `reset_unknowns`, slacks, `route_violations` | | not built | | logic bench and flow |
 
-The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions. The drawn `cdac` covers 17,610 um2 (109.0 um x 161.5 um). Per-corner figures, mismatch samples and the cost of every run are in the Run record in `doc/`.
+The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions. The full-scale rows convert the centres of codes 4 and 1019 in turn, so that the input swings from one end of full scale to the other between samples. The drawn `cdac` covers 17,610 um2 (109.0 um x 161.5 um). Per-corner figures, mismatch samples and the cost of every run are in the Run record in `doc/`.
 
 ## Blocks
 
