@@ -127,6 +127,10 @@ Test                               What it checks                               
 ``tests/test_sar_logic.py``        the bench on a copy with the P-side high halves wired to the wrong bit         fails, as it must
 ``tests/test_cosim_flag.py``       co-simulated top under Icarus, clean comparator                                flag clear
 ``tests/test_cosim_flag.py``       the same with one unknown decision in the third conversion                     flag set
+``tests/test_logic_bench.py``      the self-checking bench and reset test on both netlists, and on faulty copies    below
+``tests/test_logic_flow.py``       the flow script's readers on reports with known answers and on broken ones     pass
+``logic``                          self-checking bench and reset test (below)                                     0 failures, 0 unknown
+``flow``                           stock OpenROAD flow at the slow and fast corners (below)                       all slack positive
 ``logic_cosim`` at tt              co-simulation view in ngspice, 4 conversions                                   below
 ``logic_gates`` at tt              gate view in ngspice, 1 conversion                                             below
 ================================== ============================================================================== =================
@@ -165,7 +169,79 @@ Deck               Simulated Set-up (s) Transient (s) Total CPU (s) Peak memory 
 
 The gate view therefore costs about 0.6 MB per MOSFET and 77 CPU-seconds per simulated microsecond at a 1 ns print step, with KLU. Its set-up time stayed small, well below the superlinear trend measured for flip-flop chains.
 
+Self-checking bench
+~~~~~~~~~~~~~~~~~~~
+
+The bench ``logic`` runs ``scripts/logic_bench.py``, which compiles ``tests/cases/logic_bench.sv`` with Icarus around the RTL and again around the gate netlist ``build/logic/sar_logic.v`` with the kit's functional models, and prints ``failures`` as the sum of both. The comparator is the module ``comparator_standin`` (``tests/cases/comparator_standin.sv``). It holds the differential input at the falling edge of ``tsmp``, reads the 36 driver pairs of each side on every rising edge of ``latch_clk``, and sets ``cmp`` 2 ns later to the sign of ``topn`` less ``topp`` for an ideal split array of 512 units a side with ``vref`` of 1.2 V. A node that is floating, contended or unknown at a decision gives an unknown ``cmp``. The real-number model replaces this module by one with the same ports (``vinp``, ``vinn``, ``pd``, ``tsmp``, ``smp``, ``latch_clk``, the four driver buses and ``cmp``), given to the script as ``--comparator FILE --module NAME``, and the bench is unchanged.
+
+Every sampling instant opens a conversion, which must end in exactly one ``valid`` before the next sampling instant. The bench checks the following.
+
+============================================= =================================================================================
+Case                                          Check
+============================================= =================================================================================
+wake-up                                       the first ``valid`` after each release of ``pd`` rises on exactly the 33rd rising edge
+8 levels                                      centres of codes 42, 149, 259, 426, 597, 764, 874 and 981 (Vd = (code + 0.5 - 512) LSB), converted back to back, each code exact
+beyond full scale                             -1.3 V and -2.4 V give 0, 1.3 V and 2.4 V give 1023
+every conversion                              10 ``latch_clk`` pulses, ``valid`` high for one clock cycle, ``data`` equal to the code while ``valid`` is high
+power-down                                    ``valid`` and ``latch_clk`` low, ``tsmp`` and ``smp_b`` high and ``smp`` low 1 ns after ``pd`` rises, and no ``valid`` or ``latch_clk`` while ``pd`` is high
+20 ns ``pd`` pulse                            inside the high phase of cycle 9, then the code of the next level
+``pd`` asserted in cycle 14                   4 ns into the cycle, after 9 decisions, no ``valid`` follows, then the code of the next level
+``pd`` pulse with the clock stopped           clock stopped high in cycle 7, ``pd`` high for 100 ns, clock restarted 100 ns after the release, then the code of the next level
+============================================= =================================================================================
+
+Of 18 levels applied, 15 are converted and checked, and the 3 conversions that ``pd`` cuts short are counted and left unchecked. The bench simulates 22 us and prints ``codes_checked`` and ``failures``.
+
+Reset test
+~~~~~~~~~~
+
+``tests/cases/reset_test.sv`` starts with every register and ``pd`` unknown, so all 87 outputs are unknown at 1 ns (printed as ``unknown_at_start``, and the script stops if it is 0). ``pd`` is asserted at 5 ns, before the first clock edge, held over four rising edges and released, and the clock runs on through the 34 cycles of wake-up and three conversions with ``cmp`` toggled after every latch clock. Every output is checked 1 ns after every clock edge and every edge of ``pd`` from the assertion on. ``unknown_outputs`` counts the outputs found unknown at any check, on the RTL and on the gate netlist together.
+
+``tests/test_logic_bench.py`` runs both on the two netlists and on three faulty copies of the RTL, each of which must fail: the planted patch below, the P-side low halves switched by the rejected bit instead of the decision (drivers valid, codes wrong), and the output register without its clear, which the reset test reports as 10 unknown outputs.
+
+OpenROAD flow
+~~~~~~~~~~~~~
+
+The bench ``flow`` runs ``scripts/logic_flow.py``, which calls the stock OpenROAD flow of the kit (``make`` in ``$FLOW_HOME``, platform sky130hd, one thread) on ``flow/config.mk`` with its work folder under the run folder (``build/flow`` when run by hand). The flow starts from ``build/logic/sar_logic.v`` (``SYNTH_NETLIST_FILES``), so the routed logic is the one that the benches simulate.
+
+========================== =============================================================================================
+Setting                    Value
+========================== =============================================================================================
+corners                    ``CORNERS = slow fast``, Liberty ``ss_n40C_1v60`` and ``ff_100C_1v95``, after ss_cold and ff_hot
+clock                      62.5 ns on ``clk``
+``cmp``                    input delay 0 to 25 ns after the falling edge of ``clk``
+``data``, ``valid``        output delay 0 to 31.25 ns
+``pd``                     false path, because it is an asynchronous clear released through the two-flop synchroniser
+loads and edges            20 fF on every output, 1 ns input transition
+port buffers               ``flow/keep_port_buffers.tcl`` (``PRE_FLOORPLAN_TCL``) marks every port net and the ``buf_2`` on it do-not-touch, and ``DONT_BUFFER_PORTS = 1``
+hold repair                ``HOLD_SLACK_MARGIN = 0.1``, utilisation 40%
+========================== =============================================================================================
+
+The other outputs drive the analog blocks directly and have no output delay. Their timing is held by the transistor-level runs.
+
+After the flow, ``flow/slack.tcl`` reads the final database and SPEF in OpenROAD with both Liberty corners, sets derates of 0.95 early and 1.05 late, and prints the worst setup and hold slack at each corner. The route violations are the detailed router's count in its metrics, which must agree with its DRC report. The script then compares the net of every port in the routed netlist with the synthesised one, and fails unless each port meets exactly the pins that it met before, its own ``buf_2`` among them (``tsmp`` also meets ``gate_smp`` and ``gate_smp_b``).
+
+The figures come from ``signoff sim signoff/sar_adc.toml flow``, timed with ``/usr/bin/time``.
+
+======================= ========= =======
+Figure                  Value     Limit
+======================= ========= =======
+``setup_slack_slow_ns`` 5.339 ns  0
+``setup_slack_fast_ns`` 6.034 ns  0
+``hold_slack_slow_ns``  0.728 ns  0
+``hold_slack_fast_ns``  0.229 ns  0
+``route_violations``    0         0
+======================= ========= =======
+
+The worst setup path at both corners runs from ``cmp`` into the decision register, so the 6.25 ns that the input delay leaves is nearly all slack. The worst hold path at both corners is the synchroniser's second flop, whose D is the first flop's Q with no gate between. All 90 port buffers were kept. Inside ``sar_core`` the flow added a clock tree (8 ``clkbuf_16`` and 3 clock-load cells), 6 ``buf_4`` on nets of high fanout such as ``conv`` and ``run``, and resized 4 cells (two ``dfrtp_1`` to ``dfrtp_2``), so the routed netlist has 301 cells against 284 in the simulated one, with the same function and the same ports.
+
+The run took 104 s of CPU (94 s user, 11 s system) and 103 s of wall time, of which the flow's log counts 74 s in its own steps. The same flow on eight threads (hand run, not kept) gave the same figures in 128 s of wall time and 329 s of CPU. The bench ``logic`` took 2.0 s of CPU for both netlists (``signoff sim signoff/sar_adc.toml logic``), so the two benches take under 2 CPU-minutes together.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/decision_count_short.patch`` ends the decision window of the sequencer one cycle early (``next_count < 4'd14``), so the latch clock stops after cycle 13, bit 0 is never decided and ``data_0`` repeats D1. signoff applies it to a copy of the project through the ``[[fault]]`` entry of ``signoff/sar_adc.toml`` and expects ``logic_bench`` to fail. In that copy the bench counted 23 failures on the RTL (9 decisions in every conversion and the codes whose D0 differs from D1), and the gate netlist, which the patch does not reach, stayed clean.
+
 Not run
 -------
 
-Neither deck has been run at ss_cold or ff_hot. The logic's timing at the corners belongs to the OpenROAD flow, which has not been run on this netlist. The co-simulation view has not yet been run inside the converter.
+Neither deck has been run at ss_cold or ff_hot. The co-simulation view has not yet been run inside the converter. The routed netlist has not been simulated, and the flow's GDS is not used by any check.

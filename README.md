@@ -16,7 +16,7 @@ sar_adc is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 (sky130A) 
 
 ## Results
 
-The transistor rows below come from one `bash .ci/run` on a clean clone of this commit's code, with an empty HOME: its whole `signoff run` of `signoff/sar_adc.toml` and `signoff/cdac.toml`. Every converter run simulates the DAC core (`cdac`) as drawn in Magic and extracted (capacitance only), and the other analog blocks and the logic's port buffers as schematic netlists. The model, the logic's bench and its flow are not built yet, so their rows stand open in `signoff/pending`.
+The transistor rows below come from one `bash .ci/run` on a clean clone of this commit's code, with an empty HOME: its whole `signoff run` of `signoff/sar_adc.toml` and `signoff/cdac.toml`. Every converter run simulates the DAC core (`cdac`) as drawn in Magic and extracted (capacitance only), and the other analog blocks and the logic's port buffers as schematic netlists. The model is not built yet, so its rows stand open in `signoff/pending`. The logic's rows come from `signoff sim signoff/sar_adc.toml logic` and `signoff sim signoff/sar_adc.toml flow`, not from that CI run.
 
 | Row | Figure | Worst | Limit | Source |
 |---|---|---|---|---|
@@ -34,7 +34,10 @@ The transistor rows below come from one `bash .ci/run` on a clean clone of this 
 | `cdac` drawn | DRC (Magic, KLayout), LVS | 0 errors, match | 0, match | layout |
 | `dac_step_error` (`signoff/cdac.toml`) | `dac_nodes.step_error_lsb` | -0.032 LSB (ff_hot) | +/-0.1 LSB | extracted DAC |
 | `sndr`, `enob`, `dnl`, `missing_codes`, `model_agreement` | | not built | | model |
-| `logic_bench`, `reset_unknowns`, slacks, `route_violations` | | not built | | logic bench and flow |
+| `logic_bench`, `reset_unknowns` | `logic.failures`, `logic.unknown_outputs` | 0, 0 | 0 | RTL and gate netlist in Icarus |
+| `setup_slack_slow`, `setup_slack_fast` | `flow.setup_slack_*_ns`, 5% derate | 5.339 ns (slow) | at least 0 | routed logic, OpenROAD |
+| `hold_slack_slow`, `hold_slack_fast` | `flow.hold_slack_*_ns`, 5% derate | 0.229 ns (fast) | at least 0 | routed logic, OpenROAD |
+| `route_violations` | `flow.route_violations` | 0 | 0 | routed logic, OpenROAD |
 
 The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions. The full-scale rows convert the centres of codes 4 and 1019 in turn, so that the input swings from one end of full scale to the other between samples. The drawn `cdac` covers 17,610 um2 (109.0 um x 161.5 um). Per-corner figures, mismatch samples and the cost of every run are in the Run record in `doc/`, and the figures at the crossings of the corners that CI leaves out in the Crossings page.
 
@@ -72,7 +75,7 @@ Each block has its own page in `doc/` (Sampler and capacitor DAC, Comparator, Bi
 
 ## Tools
 
-The project needs the `signoff` command, ngspice 45 with `d_cosim` and its Icarus interface, xschem, Yosys with `read_slang`, Icarus Verilog, Magic, KLayout (and its Python module under `$PYTHON_EXE` for the layout picture) and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every configuration in `signoff/`, and only its last line `SIGNOFF PASS` is signed off. Rows not met yet, and parts not built yet, stand in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
+The project needs the `signoff` command, ngspice 45 with `d_cosim` and its Icarus interface, xschem, Yosys with `read_slang`, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, Magic, KLayout (and its Python module under `$PYTHON_EXE` for the layout picture) and the sky130A kit under `$PDK_ROOT`. `signoff run` judges every configuration in `signoff/`, and only its last line `SIGNOFF PASS` is signed off. Rows not met yet, and parts not built yet, stand in `signoff/pending`, and the run then ends `SIGNOFF OPEN`.
 
 ## Commands
 
