@@ -26,7 +26,7 @@ def kit_models():
 
 
 def figures(text, names):
-    """Counts printed as 'name = N' by a finished run; anything missing, repeated or negative is an error."""
+    """Counts printed as 'name = N' by a finished run, where a missing, repeated or negative count is an error."""
     if not re.search(r"(?m)^done$", text):
         raise BenchError("the run did not finish")
     found = {}

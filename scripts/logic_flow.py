@@ -72,7 +72,7 @@ def pins_by_net(module):
 
 
 def port_buffers(synthesised, routed, top="sar_logic"):
-    """Ports whose net differs from the synthesised netlist or has no buf_2 of its own; empty when every port keeps it."""
+    """Ports whose net differs from the synthesised netlist or has no buf_2 of its own, none when every port keeps it."""
     before, after = top_module(synthesised, top), top_module(routed, top)
     expected_ports, found_ports = ports(before), ports(after)
     expected_pins, found_pins = pins_by_net(before), pins_by_net(after)

@@ -44,7 +44,7 @@ module logic_bench;
     first_after_release = 1'b1;
   end
 
-  // input levels waiting for a conversion, with their codes; -1 is not checked
+  // input levels waiting for a conversion and their codes, where -1 is not checked
   real level_queue[$];
   int  code_queue[$];
   int  input_code = -1;
