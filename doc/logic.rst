@@ -220,7 +220,7 @@ The other outputs drive the analog blocks directly and have no output delay. The
 
 After the flow, ``flow/slack.tcl`` reads the final database and SPEF in OpenROAD with both Liberty corners, sets derates of 0.95 early and 1.05 late, and prints the worst setup and hold slack at each corner. The route violations are the detailed router's count in its metrics, which must agree with its DRC report. The script then compares the net of every port in the routed netlist with the synthesised one, and fails unless each port meets exactly the pins that it met before, its own ``buf_2`` among them (``tsmp`` also meets ``gate_smp`` and ``gate_smp_b``).
 
-A hand run of the same flow without ``flow/keep_port_buffers.tcl`` (not kept) lost all 90 port buffers in the floorplan step, and the check named every port. The figures below come from ``signoff sim signoff/sar_adc.toml flow``, timed with ``/usr/bin/time``.
+A hand run of the same flow without ``flow/keep_port_buffers.tcl`` (not kept) lost all 90 port buffers to the buffer removal of timing-driven global placement, and the check named every port. The figures below come from ``signoff sim signoff/sar_adc.toml flow``, timed with ``/usr/bin/time``.
 
 ======================= ========= =======
 Figure                  Value     Limit
