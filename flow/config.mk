@@ -12,7 +12,7 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export HOLD_SLACK_MARGIN = 0.1
 
 # the port buffers are the cells that every corner run simulates, so the flow must neither
-# remove them in the floorplan step nor put its own on the ports
+# remove them nor put its own on the ports
 export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/flow/keep_port_buffers.tcl
 export DONT_BUFFER_PORTS = 1
 
