@@ -90,7 +90,7 @@ Offset
 
 Offsets are counted at the converter input. The ``comparator_offset`` testbench tracks a differential input on every bottom plate of the real ``cdac`` and ``sampler`` cells, opens the top-plate switches from a kit buffer, returns the bottom plates to the common mode as the reset to mid-scale does, and lets the comparator make its first decision. The input at which that decision changes is found by bisection over +/- 8 mV to 0.016 mV, each step a fresh run, so the figure carries the DAC's top-plate attenuation at the corner, the preamplifier's own input capacitance and the charge of the top-plate switches. A second ``latch`` in the same runs, driven through 100 kohm at the preamplifier's output common mode, gives the latch's own offset. The testbench keeps 0.2 ns time points through each decision (see Decision time step).
 
-The record of 30 fixed-seed samples at each corner is in the Comparator mismatch record, made by ``make offset`` with the latch's cross-coupled pfets at 4 um by 0.3 um and the sampler with its gate drivers. Its sigma is held to the 1.5 mV of the plan by the row ``offset_sigma`` of the offset configuration in ``tb/``, which CI does not run. The same run with the former 2/0.15 um pfets took 66 CPU-minutes on two cores (33 minutes of wall time).
+The record of 30 fixed-seed samples at each corner is in the Comparator mismatch record, made by ``make offset`` with the latch's cross-coupled pfets at 4 um by 0.3 um, the sampler with its gate drivers and ``cdac`` as drawn and extracted, so the attenuation is that of the converter. The run took 82 CPU-minutes on three cores (28 minutes of wall time). Its sigma is held to the 1.5 mV of the plan by the row ``offset_sigma`` of the offset configuration in ``tb/``, which CI does not run. The same run with the former 2/0.15 um pfets took 66 CPU-minutes on two cores (33 minutes of wall time).
 
 .. list-table::
    :header-rows: 1
@@ -100,29 +100,29 @@ The record of 30 fixed-seed samples at each corner is in the Comparator mismatch
      - ss_cold
      - ff_hot
    * - offset sigma at the converter input, 30 samples (mV, limit 1.5)
-     - 0.842
-     - 0.771
-     - 0.942
+     - 1.048
+     - 0.965
+     - 1.139
    * - latch alone, sigma at its input, 30 samples (mV)
-     - 2.017
-     - 1.905
-     - 2.221
+     - 2.584
+     - 2.395
+     - 2.557
    * - top-plate attenuation, mean of the samples
-     - 0.7730
-     - 0.8134
-     - 0.7198
+     - 0.7090
+     - 0.7558
+     - 0.6517
    * - latch share at the converter input, latch sigma / (gain x attenuation) (mV)
-     - 0.228
-     - 0.198
-     - 0.275
+     - 0.319
+     - 0.268
+     - 0.350
    * - a third of the total (mV)
-     - 0.281
-     - 0.257
-     - 0.314
+     - 0.349
+     - 0.322
+     - 0.380
 
-The gain in the share is the ``preamp`` gain at the corner without mismatch (11.4, 11.8 and 11.2). The latch's share is below a third of the total at every corner, 27%, 26% and 29% (see Latch share of the offset, which also compares the same seeds with the former pfets).
+The gain in the share is the ``preamp`` gain at the corner without mismatch (11.4, 11.8 and 11.2). The latch's share is below a third of the total at every corner, 30.5%, 27.7% and 30.7%, with less margin than the first cut of the record had (see Latch share of the offset, which also compares the same seeds with the former pfets).
 
-The offset configuration takes ``cdac`` as its schematic, which since the DAC was drawn carries no wiring, so the record's attenuation is above that of the extracted DAC in the converter (0.709, 0.756 and 0.652 in ``comparator_offset`` of ``signoff/sar_adc.toml``, below). The comparator's own offset divided by the extracted attenuation would give a sigma of about 0.92, 0.83 and 1.04 mV at the converter input, still under 1.5 mV. The latch's share of the total does not depend on the attenuation.
+The first record with these pfets took ``cdac`` as its schematic, which since the DAC was drawn carries no wiring, so its attenuation (0.7730, 0.8134 and 0.7198) was above that of the extracted DAC, and its sigma (0.842, 0.771 and 0.942 mV) was low by about a tenth. With the same seeds the latch alone read 2.017, 1.905 and 2.221 mV there against 2.584, 2.395 and 2.557 mV here, so the draws of the two records differ sample by sample. 30 samples give a sigma only to about 13%.
 
 Results
 -------

@@ -638,7 +638,7 @@ The preamplifier's settling is the closest figure to its limit. At ss_hot it is 
 
 At ff_hot_low the off top-plate switches leak 2.665 nA from the plate that ``sampler_ron`` holds 0.55 V above ``vcm``, which is only 115 mV below ``avdd``, against 0.018 nA at ff_hot. Held through all ten decisions (625 ns) that current would move 1.67 fC, about 0.5 LSB on a top plate, about as much as the plan gives to charge injection and reference settling (Budgets). The converter never holds a plate there. The highest plate comes after the reset to mid-scale, and every decision brings the plates closer to ``vcm``. The hand run with a full-scale input at ff_hot_low read every code exactly, with its highest plate 194 mV below ``avdd``.
 
-The low-capacitance crossings have the smallest top-plate attenuation (0.641 to 0.651, against 0.720 at ff_hot in the Comparator mismatch record), so the comparator's offset and noise count more at the converter input. The noise there is at most 352 uV rms (ff_hot_low) against 0.6 mV. The offset sigma was not run at the crossings. Scaled by the attenuation alone, the 0.942 mV of the ff_hot record would become about 1.04 mV at ff_hot_low, against 1.5 mV, which is an estimate and not a run.
+The low-capacitance crossings have the smallest top-plate attenuation (0.641 to 0.651, against 0.652 at ff_hot in the Comparator mismatch record), so the comparator's offset and noise count more at the converter input. The noise there is at most 352 uV rms (ff_hot_low) against 0.6 mV. The offset sigma was not run at the crossings. The ff_hot record (1.139 mV, extracted DAC) has about the same attenuation as ff_hot_low, so the sigma there should be close to it, against 1.5 mV. That is an estimate and not a run.
 
 The least headroom at the start of a track is 0.292 V, at ss_cold_dvdd_high, against 0.353 V at ss_cold (Sampler and capacitor DAC, Start of a track). The weak pull-down of ``gate_p`` has its gate on ``smp`` from a kit buffer on ``dvdd``, so a higher ``dvdd`` opens the pfets of the rising side sooner (``gate_p`` 90% on after 52.4 ns against 55.8 ns at ss_cold). In the converter the highest plate comes during the conversion, and the full-scale runs left 0.151 V at ss_hot and 0.159 V at ss_cold_dvdd_high.
 

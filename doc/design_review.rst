@@ -91,7 +91,7 @@ The plan was read against the specification before any circuit was built, again 
      - The offset budget left out the attenuation of the pfet_01v8_lvt pair's own gate capacitance: 2.4 mV of sigma at the comparator, about 2.8 mV at the converter input, and `dc_levels_mismatch` at exactly 4 LSB at ff_hot.
      - serious
      - nfet_01v8 preamplifier pair with poly loads to `avdd`, an NMOS-input StrongARM, `vcm` at 0.9 to 1.0 V, and a target of 1.5 mV sigma at the converter input at every corner.
-     - `make offset` (row `offset_sigma` of `tb/offset.toml`, outside CI), 30 samples at each corner with the latch's 4/0.3 um pfets: 0.842, 0.771 and 0.942 mV at tt, ss_cold and ff_hot, the latch's share 27%, 26% and 29% of the total (Comparator mismatch record, note Latch share of the offset); `dc_levels_mismatch`, worst 1 LSB in nine samples with the extracted DAC
+     - `make offset` (row `offset_sigma` of `tb/offset.toml`, outside CI), 30 samples at each corner with the latch's 4/0.3 um pfets and the extracted DAC: 1.048, 0.965 and 1.139 mV at tt, ss_cold and ff_hot, the latch's share 30.5%, 27.7% and 30.7% of the total (Comparator mismatch record, note Latch share of the offset); `dc_levels_mismatch`, worst 1 LSB in nine samples with the extracted DAC
    * - R17
      - Units of one group sharing a met3 plate put the top-plate strap over gaps of the group's own net, so the mid-scale code gains about 2 fF, 0.74 LSB at tt and 0.98 LSB at ff_hot before any mismatch.
      - serious

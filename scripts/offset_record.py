@@ -105,7 +105,7 @@ def summary(record):
 def document(record):
     lines = [".. typed out by scripts/offset_record.py from the sample runs of make offset", "",
              "Comparator mismatch record", "==========================", "",
-             "Every figure comes from ``comparator_offset`` on the schematic netlists, one fixed-seed mismatch sample a run.",
+             "Every figure comes from ``comparator_offset`` with ``cdac`` extracted from its layout and the other blocks as schematics, one fixed-seed mismatch sample a run.",
              "The offset is the input ``vinp - vinn`` at which the first decision after sampling changes, so it is referred to",
              "the converter input through the DAC's top plates. The latch alone is a second ``latch`` in the same run, driven",
              "through 100 kohm at the preamplifier's output common mode, with its own mismatch draw. Sigma is the sample",
