@@ -40,6 +40,7 @@ xsampler vinp vinn vcm topp topn smp smp_b tsmp
 dc vin 0 1.2 0.01
 let ron = -1m / i(vbig)
 let ronleg = -1m / i(vleg)
+wrdata ron.txt ron ronleg
 
 * even part about mid-range, index 60 is 0.6 V
 let middle = 60
