@@ -79,26 +79,31 @@ def figure(log, name):
     return value
 
 
-def sampler_ron(folder):
-    """On-resistance of the 128-unit node and of one leg from 0 to 1.2 V, as (volts, ohm, ohm) rows."""
-    body = (ROOT / "tb/sampler_ron.sp").read_text().split("\n", 1)[1]
-    log, seconds = simulate("sampler_ron", deck("sampler on-resistance for the model", body), folder)
+def read_ron(path):
+    """(volts, ohm, ohm) rows of the 128-unit node and of one leg, from the deck's wrdata table."""
     rows = []
-    for line in (Path(folder) / "ron.txt").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         words = line.split()
         if len(words) != 4:
-            raise RunError(f"ron.txt: bad line {line!r}")
+            raise RunError(f"{path}: bad line {line!r}")
         try:
             volts, group, _, leg = map(float, words)
         except ValueError:
-            raise RunError(f"ron.txt: not a number in {line!r}") from None
+            raise RunError(f"{path}: not a number in {line!r}") from None
 
         # a gate that passes no current, or only leakage against the drive, is taken as open
         group, leg = (value if math.isfinite(value) and 0 < value < OPEN else OPEN for value in (group, leg))
         rows.append((volts, group, leg))
-    if len(rows) < 2:
-        raise RunError("ron.txt holds no sweep")
-    return rows, seconds
+    if len(rows) < 2 or any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
+        raise RunError(f"{path} holds no rising sweep")
+    return rows
+
+
+def sampler_ron(folder):
+    """On-resistance of the 128-unit node and of one leg from 0 to 1.2 V."""
+    body = (ROOT / "tb/sampler_ron.sp").read_text().split("\n", 1)[1]
+    log, seconds = simulate("sampler_ron", deck("sampler on-resistance for the model", body), folder)
+    return read_ron(Path(folder) / "ron.txt"), seconds
 
 
 def preamp(folder):

@@ -32,6 +32,7 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
   // state of the plates
   real bottom[NODES], held[NODES];
   real top_p, top_n, kt_p, kt_n;
+  real track_start, start[NODES];
   bit  sampled;
 
   function automatic int units(int node);
@@ -127,15 +128,27 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
     if (vref <= 0 || vcm <= 0 || kelvin <= 0) $fatal(1, "vref, vcm or temperature missing");
     if (ron_points < 2) $fatal(1, "on-resistance table missing");
     sampled = 0;
+    track_start = 0;
+    foreach (bottom[k]) bottom[k] = 0;
   end
 
-  // sampling instant: each node holds v(t) less R(v) C dv/dt, the top plates take kT/C
+  // track from the plates' last state; each node then settles towards its input with
+  // tau = R(v) C, and for a settled node what is left is the lag tau dv/dt
+  always @(posedge sample) begin : tracking
+    track_start = $realtime * 1e-12;
+    foreach (start[k]) start[k] = bottom[k];
+  end
+
+  // sampling instant: each node holds v(t) less R(v) C dv/dt and what is left of its first step,
+  // the top plates take kT/C
   always @(negedge sample) begin : sampling
-    real volts, slope;
+    real volts, slope, tau, window;
+    window = $realtime * 1e-12 - track_start;
     for (int k = 0; k < NODES; k++) begin
       volts = k < 18 ? vinp : vinn;
       slope = k < 18 ? slope_p : slope_n;
-      held[k] = volts - resistance(k, volts) * c_node[k] * slope;
+      tau = resistance(k, volts) * c_node[k];
+      held[k] = volts - slope * tau + (start[k] - volts + slope * (window + tau)) * $exp(-window / tau);
       bottom[k] = held[k];
     end
     kt_p = noisy ? normal() * $sqrt(BOLTZMANN * kelvin / (c_total_p + c_input)) : 0;

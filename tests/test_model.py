@@ -116,6 +116,28 @@ def test_slow_sampler_distorts(folder):
     assert sndr < 50
 
 
+def test_open_sampler_holds_the_last_state(folder):
+    # every gate open: each conversion starts from the plates that the one before left
+    ron = [(0.0, blocks.OPEN, blocks.OPEN), (1.2, blocks.OPEN, blocks.OPEN)]
+    blocks.parameters(folder / "model.txt", dac_rows=ideal_dac(), ron=ron)
+    codes = convert(folder, centres(LEVELS))
+    assert codes != list(LEVELS)
+
+
+def test_on_resistance_table(tmp_path):
+    table = tmp_path / "ron.txt"
+    table.write_text(" 0.0 130.0 0.0 1030.0\n 0.6 216.0 0.6 1730.0\n 1.2 -5.0 1.2 nan\n")
+    rows = blocks.read_ron(table)
+    assert rows[1] == (0.6, 216.0, 1730.0)
+    assert rows[2] == (1.2, blocks.OPEN, blocks.OPEN)
+    table.write_text(" 0.0 130.0 0.0\n 0.6 216.0 0.6 1730.0\n")
+    with pytest.raises(blocks.RunError):
+        blocks.read_ron(table)
+    table.write_text(" 0.6 130.0 0.6 1030.0\n 0.0 216.0 0.0 1730.0\n")
+    with pytest.raises(blocks.RunError):
+        blocks.read_ron(table)
+
+
 def test_missing_capacitance_fails(folder):
     blocks.parameters(folder / "model.txt", dac_rows=ideal_dac())
     lines = (folder / "model.txt").read_text().splitlines(keepends=True)
