@@ -1,8 +1,5 @@
 `timescale 1ps / 1ps
 
-// +mode=levels +inputs=FILE: one differential level in volts a line, one code a line out
-// +mode=sine: the coherent record, one code a line out
-// +mode=transitions: every transition level in LSB by bisection, one a line out
 module sar_bench;
 
   localparam real PI = 3.141592653589793;

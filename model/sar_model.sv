@@ -1,6 +1,5 @@
 `timescale 1ps / 1ps
 
-// sampler, capacitor DAC and comparator around sar_core, in reals
 module sar_model #(parameter string PARAMETERS = "model.txt") (
   input  logic        sample,
   input  logic        latch_clk,

@@ -16,7 +16,7 @@ sar_adc is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 (sky130A) 
 
 ## Results
 
-The transistor rows below come from one `bash .ci/run` on a clean clone of this commit's code, with an empty HOME: its whole `signoff run` of `signoff/sar_adc.toml` and `signoff/cdac.toml`. Every converter run simulates the DAC core (`cdac`) as drawn in Magic and extracted (capacitance only), and the other analog blocks and the logic's port buffers as schematic netlists. The model, the logic's bench and its flow are not built yet, so their rows stand open in `signoff/pending`.
+The transistor rows below come from one `bash .ci/run` on a clean clone of this commit's code, with an empty HOME: its whole `signoff run` of `signoff/sar_adc.toml` and `signoff/cdac.toml`. Every converter run simulates the DAC core (`cdac`) as drawn in Magic and extracted (capacitance only), and the other analog blocks and the logic's port buffers as schematic netlists. The model's rows are not in that run yet. Their figures come from `signoff sim` runs of its three benches, recorded in the Real-number model page in `doc/`. The logic's bench and its flow are not built yet, so their rows stand open in `signoff/pending`.
 
 | Row | Figure | Worst | Limit | Source |
 |---|---|---|---|---|
@@ -33,7 +33,9 @@ The transistor rows below come from one `bash .ci/run` on a clean clone of this 
 | `fullscale_levels` | `conversion_fullscale.error_lsb`, ss_cold | 0 LSB | 2 LSB | extracted DAC, other blocks schematic, logic co-simulated |
 | `cdac` drawn | DRC (Magic, KLayout), LVS | 0 errors, match | 0, match | layout |
 | `dac_step_error` (`signoff/cdac.toml`) | `dac_nodes.step_error_lsb` | -0.032 LSB (ff_hot) | +/-0.1 LSB | extracted DAC |
-| `sndr`, `enob`, `dnl`, `missing_codes`, `model_agreement` | | not built | | model |
+| `sndr`, `enob` | `dynamic.sndr_db`, `dynamic.enob_bits` | 60.64 dB, 9.78 bit (ff_hot) | 56 dB, 9.0 bit | model on block runs of the same corner, noise part an estimate from .noise; `signoff sim`, not the CI run |
+| `dnl`, `missing_codes` | `linearity.dnl_lsb`, `linearity.missing_codes`, 30 seeds a corner | 0.229 LSB (ff_hot), 0 | 0.7 LSB, 0 | model on the extracted DAC of each sample; `signoff sim`, not the CI run |
+| `model_agreement` | `agreement.max_diff_lsb` | 0 LSB | 1 LSB | model against the conversion deck; `signoff sim`, not the CI run |
 | `logic_bench`, `reset_unknowns`, slacks, `route_violations` | | not built | | logic bench and flow |
 
 The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, converted back to back from power-down at 1 MS/s. The power counts `avdd`, `dvdd` and `vref` over seven whole conversions. The full-scale rows convert the centres of codes 4 and 1019 in turn, so that the input swings from one end of full scale to the other between samples. The drawn `cdac` covers 17,610 um2 (109.0 um x 161.5 um). Per-corner figures, mismatch samples and the cost of every run are in the Run record in `doc/`, and the figures at the crossings of the corners that CI leaves out in the Crossings page.
@@ -84,4 +86,5 @@ The project needs the `signoff` command, ngspice 45 with `d_cosim` and its Icaru
 | `make offset` | comparator offset through the DAC's top plates, 30 fixed seeds at each of tt, ss_cold and ff_hot (outside CI) |
 | `make crossings`, `make fullscale` | the blocks' short testbenches at the crossings of the corners, and the conversion of alternating full-scale inputs (outside CI) |
 | `make time_step` | both converter decks at half of every time step, with the latch clock checked against the decision windows (outside CI) |
+| `signoff sim signoff/sar_adc.toml dynamic --corner tt` | the model's SNDR at one corner, on block runs of that corner (also `agreement` and `linearity`) |
 | `bash .ci/run` | builds everything, runs the tests and `signoff run` on each configuration, and prints `signoff/pending` |
