@@ -129,16 +129,14 @@ def node_name(side, index):
 def dac_deck():
     """AC run at 1 MHz, one node driven at a time, with every driver off and the sampler open."""
     bottoms = [node_name(side, index) for side in SIDES for index in reversed(range(NODES))]
-    drivers = []
-    for side in SIDES:
-        drivers += [f"off_b"] * NODES
-        drivers += [f"off"] * NODES
+    drivers = (["off_b"] * NODES + ["off"] * NODES) * len(SIDES)
     lines = [
         "* supplies, every driver off, sampler open as after the sampling instant",
         "vavdd avdd 0 {vdd}",
         "vvref vref 0 {vref}",
         "voff_b off_b 0 {dvdd}",
         "voff off 0 0",
+        "* vcm at its nominal level, standing in for the bias output",
         "vvcm vcm 0 0.95",
         "vinp vinp 0 {vref/2}",
         "vinn vinn 0 {vref/2}",
@@ -150,14 +148,14 @@ def dac_deck():
         "vtopn topn 0 dc 0.95 ac 0",
     ]
     lines += [f"v{name} {name} 0 dc {{vref/2}} ac 0" for name in bottoms]
-    lines += [".control", "set wr_singlescale", "let omega = 2 * 3.141592653589793 * 1e6"]
+    lines += [".control", "let omega = 2 * 3.141592653589793 * 1e6"]
     for name in bottoms + ["topp", "topn"]:
         lines += [
             f"alter @v{name}[acmag] = 1",
             "ac lin 1 1e6 1e6",
             f"let c_self = abs(imag(i(v{name}))) / omega",
-            f"let c_p = abs(imag(i(vtopp))) / omega",
-            f"let c_n = abs(imag(i(vtopn))) / omega",
+            "let c_p = abs(imag(i(vtopp))) / omega",
+            "let c_n = abs(imag(i(vtopn))) / omega",
             f"echo \"cap {name} $&c_self $&c_p $&c_n\"",
             f"alter @v{name}[acmag] = 0",
             "destroy all",
@@ -184,7 +182,7 @@ def dac(folder):
 
 def parameters(path, ron=None, preamp_figures=None, offset_figures=None, dac_rows=None, noisy=False, seed=1):
     """Write the model's parameter file: name, index, value a line."""
-    lines = [f"vref 0 {float(environment('SIGNOFF_VREF'))!r}", "vcm 0 0.95",
+    lines = [f"vref 0 {float(environment('SIGNOFF_VREF'))!r}",
              f"kelvin 0 {float(environment('SIGNOFF_TEMP')) + 273.15!r}",
              f"seed {seed} 0", f"noisy {int(noisy)} 0"]
     for side in SIDES:

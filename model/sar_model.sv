@@ -19,7 +19,7 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
   localparam real BOLTZMANN = 1.380649e-23;
 
   // parameters from the block runs
-  real vref, vcm, kelvin;
+  real vref, kelvin;
   real c_top_p[NODES], c_top_n[NODES], c_node[NODES];
   real c_total_p, c_total_n, c_between, c_input;
   real offset, attenuation, noise_rms;
@@ -82,7 +82,6 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
     c_between = -1;
     c_input = -1;
     vref = -1;
-    vcm = -1;
     kelvin = -1;
     offset = 0;
     attenuation = 1;
@@ -97,7 +96,6 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
       count = $fscanf(file, "%s %d %f\n", name, index, value);
       if (count != 3) $fatal(1, "%s: bad line near %s", PARAMETERS, name);
       if (name == "vref") vref = value;
-      else if (name == "vcm") vcm = value;
       else if (name == "kelvin") kelvin = value;
       else if (name == "c_top_p") c_top_p[index] = value;
       else if (name == "c_top_n") c_top_n[index] = value;
@@ -124,7 +122,7 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
     foreach (c_node[k])
       if (c_top_p[k] < 0 || c_top_n[k] < 0 || c_node[k] < 0) $fatal(1, "node %0d has no capacitance", k);
     if (c_total_p <= 0 || c_total_n <= 0 || c_between < 0 || c_input < 0) $fatal(1, "top-plate capacitance missing");
-    if (vref <= 0 || vcm <= 0 || kelvin <= 0) $fatal(1, "vref, vcm or temperature missing");
+    if (vref <= 0 || kelvin <= 0) $fatal(1, "vref or temperature missing");
     if (ron_points < 2) $fatal(1, "on-resistance table missing");
     sampled = 0;
     track_start = 0;
@@ -177,8 +175,9 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
     return present;
   endfunction
 
-  // charge on each floating top plate, with the coupling between them; shift moves the
-  // sampled differential input, for the level at which a decision turns
+  // each floating top plate against its level at the sampling instant, from the charge that the
+  // nodes move onto it and the coupling between the plates; shift moves the sampled differential
+  // input, for the level at which a decision turns
   function automatic real plate(bit negative, real shift);
     real charge_p, charge_n, total_p, total_n, determinant, moved;
     charge_p = 0;
@@ -191,8 +190,8 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
     total_p = c_total_p + c_input;
     total_n = c_total_n + c_input;
     determinant = total_p * total_n - c_between * c_between;
-    if (negative) return vcm + kt_n + (charge_n * total_p + charge_p * c_between) / determinant;
-    return vcm + kt_p + (charge_p * total_n + charge_n * c_between) / determinant;
+    if (negative) return kt_n + (charge_n * total_p + charge_p * c_between) / determinant;
+    return kt_p + (charge_p * total_n + charge_n * c_between) / determinant;
   endfunction
 
   task automatic settle();
