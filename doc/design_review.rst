@@ -16,7 +16,7 @@ The plan was read against the specification before any circuit was built, again 
      - Standard-threshold transmission gates at ss_cold (1.62 V, -40 C): both devices are off for inputs from about 0.8 V to 1.1 V, so two levels fail to settle and HD3 reaches -40 to -50 dBc.
      - serious
      - lvt devices (nfet L = 0.5 um, pfet L = 0.35 um), sized from an on-resistance sweep at ss_cold against a 300 ohm even-part bound; wider legs if short.
-     - `sampler_ron` at ss_cold; `conversion` at ss_cold; `dynamic` (not built yet)
+     - `sampler_ron` at ss_cold; `conversion` at ss_cold; `dynamic`, SNDR 61.2 dB and SFDR 78.1 dB at ss_cold on the model (Real-number model, Results)
    * - R2
      - With `vcm` near 0.35 V a top plate falls to about -0.19 V at ff_hot, turning on the NMOS top-plate switches and leaking several LSB.
      - serious
@@ -46,7 +46,7 @@ The plan was read against the specification before any circuit was built, again 
      - The matching factor was counted from 1023 units instead of the 511 independent units of the split mid-scale code.
      - moderate
      - Factor 17 from matching and 3.5 from the minimum MIM, 59 in all.
-     - `tests/test_sizing.py`; `linearity` (not built yet)
+     - `tests/test_sizing.py`; `linearity`, worst DNL 0.229 LSB in 30 samples at each corner (Real-number model, Results)
    * - R8
      - Levels at codes 64, 192, ... end in 1000000, so dead, swapped or reversed bits 4 to 0 leave every level right.
      - serious
@@ -91,12 +91,12 @@ The plan was read against the specification before any circuit was built, again 
      - The offset budget left out the attenuation of the pfet_01v8_lvt pair's own gate capacitance: 2.4 mV of sigma at the comparator, about 2.8 mV at the converter input, and `dc_levels_mismatch` at exactly 4 LSB at ff_hot.
      - serious
      - nfet_01v8 preamplifier pair with poly loads to `avdd`, an NMOS-input StrongARM, `vcm` at 0.9 to 1.0 V, and a target of 1.5 mV sigma at the converter input at every corner.
-     - `make offset` (row `offset_sigma` of `tb/offset.toml`, outside CI), 30 samples at each corner with the latch's 4/0.3 um pfets: 0.842, 0.771 and 0.942 mV at tt, ss_cold and ff_hot, the latch's share 27%, 26% and 29% of the total (Comparator mismatch record, note Latch share of the offset); `dc_levels_mismatch`, worst 1 LSB in nine samples with the extracted DAC
+     - `make offset` (row `offset_sigma` of `tb/offset.toml`, outside CI), 30 samples at each corner with the latch's 4/0.3 um pfets: 0.842, 0.771 and 0.942 mV at tt, ss_cold and ff_hot, the latch's share 27%, 26% and 29% of the total (Comparator mismatch record, note Latch share of the offset); `dc_levels_mismatch`, worst 1 LSB in nine samples with the extracted DAC; `agreement` at 0 LSB at every corner, ff_hot included, with the preamplifier's 383 fF of input capacitance on each top plate of the model (Real-number model, Results)
    * - R17
      - Units of one group sharing a met3 plate put the top-plate strap over gaps of the group's own net, so the mid-scale code gains about 2 fF, 0.74 LSB at tt and 0.98 LSB at ff_hot before any mismatch.
      - serious
      - Every active unit on its own met3 plate with the same tap and strap, at one pitch, which the tap's rules set at 2.95 um (note Bottom-plate tap at the planned unit pitch), over a shielding avss plane.
-     - DAC deck's step per bit on the extracted netlist at every corner (row of `signoff/cdac.toml`); `linearity` (not built yet)
+     - DAC deck's step per bit on the extracted netlist at every corner (row of `signoff/cdac.toml`); `linearity`, 0.057 LSB at tt without mismatch (Real-number model, Results)
    * - R18
      - Top plates float in power-down and start the first track about 0.45 V below `avss` at ss_cold, and a `top_min_v` taken from the release would start at its own limit.
      - moderate
