@@ -18,7 +18,7 @@ Comparator
 Parameters
 ----------
 
-No parameter is typed in. Each bench simulates its blocks at its own corner, through the kit header and the cell netlists that signoff passes to it (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``), with the extracted ``cdac``, and writes the results to ``model.txt`` in its own run folder. The block decks are the project's own testbenches, run unchanged apart from their title.
+No parameter is typed in. Each bench simulates its blocks at its own corner, through the kit header and the cell netlists that signoff passes to it (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``), with the extracted ``cdac``, and writes the results to ``model.txt`` in its own run folder. The block decks are the project's own testbenches, run as they stand apart from their title line, with the kit's standard cells included where a deck uses them.
 
 .. list-table::
    :header-rows: 1
