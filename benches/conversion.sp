@@ -13,7 +13,7 @@ sar_adc conversion of eight levels, logic co-simulated
 .control
 save v(dvdd) v(avdd) v(pd) v(valid) v(data_9) v(data_8) v(data_7) v(data_6) v(data_5)
 + v(data_4) v(data_3) v(data_2) v(data_1) v(data_0)
-+ v(xadc.topp) v(xadc.topn) v(xadc.tsmp) v(xadc.xlogic.unknowns) v(xadc.xcomparator.xpreamp.tail)
++ v(xadc.topp) v(xadc.topn) v(xadc.tsmp) v(xadc.vcm) v(xadc.xlogic.unknowns) v(xadc.xcomparator.xpreamp.tail)
 + v(vref_source) v(vinp) v(vinn) v(xadc.botp_17) v(xadc.botp_9) v(xadc.botp_1) v(xadc.botn_17) v(xadc.botn_9) v(xadc.botn_1)
 tran 1n 9.4u 0 10n
 
@@ -74,5 +74,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(dvdd) v(pd) v(valid) v(data_9) v(data_8) v(data_7) v(data_6) v(data_5)
 + v(data_4) v(data_3) v(data_2) v(data_1) v(data_0)
+
+* wake-up waveforms for the datasheet
+write wake.raw v(pd) v(xadc.tsmp) v(valid) v(xadc.topp) v(xadc.topn) v(xadc.vcm)
 .endc
 .end

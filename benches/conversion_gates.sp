@@ -19,6 +19,18 @@ meas tran power_w avg power from=2.2u to=9.2u
 let power_uw = power_w * 1e6
 print power_uw
 
+* the same power by pin
+let avdd_power = -v(avdd) * i(vavdd)
+let dvdd_power = -v(dvdd) * i(vdvdd)
+let vref_power = -v(vref) * i(vvref)
+meas tran avdd_w avg avdd_power from=2.2u to=9.2u
+meas tran dvdd_w avg dvdd_power from=2.2u to=9.2u
+meas tran vref_w avg vref_power from=2.2u to=9.2u
+let avdd_uw = avdd_w * 1e6
+let dvdd_uw = dvdd_w * 1e6
+let vref_uw = vref_w * 1e6
+print avdd_uw dvdd_uw vref_uw
+
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(dvdd) v(pd) v(valid) v(data_9) v(data_8) v(data_7) v(data_6) v(data_5)
