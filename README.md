@@ -54,7 +54,7 @@ The 8 levels are the centres of codes 42, 149, 259, 426, 597, 764, 874 and 981, 
 | logic | `sar_logic` | SystemVerilog, `rtl/sar_logic.sv`; gate and co-simulation views typed out by `scripts/logic_views.py` |
 | top | `sar_adc` | hand-written SPICE, `cells/sar_adc.spice` |
 
-Each block has its own page in `doc/` (Sampler and capacitor DAC, Comparator, Bias, sar_logic), beside the Design review of the plan and a short note on each design failure met.
+Each block has its own page in `doc/` (Sampler and capacitor DAC, Comparator, Bias, sar_logic), beside the Datasheet, the Design review of the plan and a short note on each design failure met.
 
 ## Pins
 
@@ -87,4 +87,5 @@ The project needs the `signoff` command, ngspice 45 with `d_cosim` and its Icaru
 | `make offset` | comparator offset through the DAC's top plates, 30 fixed seeds at each of tt, ss_cold and ff_hot (outside CI) |
 | `make crossings`, `make fullscale` | the blocks' short testbenches at the crossings of the corners, and the conversion of alternating full-scale inputs (outside CI) |
 | `make time_step` | both converter decks at half of every time step, with the latch clock checked against the decision windows (outside CI) |
+| `make plots` | the datasheet's wake-up plot from a `conversion` run at tt, with matplotlib in a virtual environment under `build/` (outside CI) |
 | `bash .ci/run` | builds everything, runs the tests and `signoff run` on each configuration, and prints `signoff/pending` |
