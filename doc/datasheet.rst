@@ -164,44 +164,52 @@ Min and max are taken over tt, ss_cold and ff_hot, and typ is the figure at tt, 
      - B
    * - comparator offset, sigma
      - at the converter input, 30 seeds a corner
-     - 0.771
-     - 0.842
-     - 0.942
+     - 0.965
+     - 1.048
+     - 1.139
      - mV
-     - schematic
+     - extracted
      - C
    * - SNDR
-     - full-scale sine near Nyquist
-     - not yet measured
-     -
-     -
+     - 0.99 full scale, 497.8 kHz, 4,096 samples; noise part an estimate from .noise
+     - 60.64
+     - 61.09
+     - 61.21
      - dB
      - model
-     -
+     - G
    * - ENOB
      - same record as SNDR
-     - not yet measured
-     -
-     -
+     - 9.78
+     - 9.86
+     - 9.88
      - bit
      - model
-     -
-   * - DNL, INL
-     - 30 seeds of capacitor mismatch
-     - not yet measured
-     -
-     -
+     - G
+   * - DNL, worst of 30 seeds
+     - capacitor mismatch on the extracted DAC
+     - 0.194
+     - 0.211
+     - 0.229
      - LSB
      - model
-     -
+     - H
+   * - INL, worst of 30 seeds
+     - same samples as DNL, end points
+     - 0.171
+     - 0.188
+     - 0.209
+     - LSB
+     - model
+     - H
    * - missing codes
      - same samples as DNL
-     - not yet measured
-     -
-     -
-     -
+     - 
+     - 0
+     - 0
+     - 
      - model
-     -
+     - H
    * - power, total
      - 1 MS/s, tt
      -
@@ -259,13 +267,13 @@ Min and max are taken over tt, ss_cold and ff_hot, and typ is the figure at tt, 
      - schematic
      - A
    * - Walden figure of merit
-     - P / (fs 2^ENOB)
-     - not yet measured
-     -
-     -
+     - P / (fs 2^ENOB), P and ENOB at tt
+     - 
+     - 91.7
+     - 
      - fJ/step
      - model and transistors
-     -
+     - D, G
    * - P / P_s
      - P at tt, P_s = 12 kT fs 2^20 at 105 °C
      -
@@ -285,7 +293,7 @@ Min and max are taken over tt, ss_cold and ff_hot, and typ is the figure at tt, 
 
 Every DC error is the worst of the eight codes against the code whose centre was applied. Under mismatch every sample that missed a level by 1 LSB read all its levels one code low, which is an offset. The power is the mean over seven whole conversions at 1 MS/s into ``avdd``, ``dvdd`` and ``vref``, read at the pins, so it includes the charge drawn from ``vref`` and leaves out the testbench's own source resistances. The CI run A read 85.3 µW for the same row, on the deck before its time step was relaxed (Run record, Converter deck speed). The power-down current is held by the specification at ff_hot, where leakage is highest.
 
-P_s is 65.7 nW at 378.15 K (run E). The figure of merit needs the ENOB of the model, which has not been measured, so it is left open, as are SNDR, ENOB, DNL, INL and missing codes.
+P_s is 65.7 nW at 378.15 K (run E). The figure of merit takes the power of the transistors at tt (run D) and the ENOB of the model at tt (run G). With the ENOB of ff_hot, 9.78 bits, it would be 96.9 fJ/step, but the power has been simulated at tt only. SNDR and ENOB come from the real-number model on parameters from block runs at each corner, and their noise part is an estimate from .noise of the preamplifier. DNL and INL use the end-point LSB of each sample, so a gain error shows in neither.
 
 The area is that of ``cdac`` alone, the two arrays of unit capacitors with their dummies, switches and reference decoupling. The sampler, comparator and bias are not drawn, and the logic has not been placed beside them, so the area of the macro is not known yet. For scale, the standard cells of ``sar_logic`` add up to 2,297 µm² after synthesis (``make logic``, Yosys ``stat``), before placement.
 
@@ -321,5 +329,11 @@ Runs
    * - F
      - ``make plots``, which runs ``signoff sim signoff/sar_adc.toml conversion --corner tt --samples 0``
      - this page
+   * - G
+     - ``signoff sim signoff/sar_adc.toml dynamic --corner tt,ss_cold,ff_hot --samples 0``
+     - Real-number model, Results
+   * - H
+     - ``signoff sim signoff/sar_adc.toml linearity --corner tt,ss_cold,ff_hot --samples 30``
+     - Real-number model, Results
 
 Run D read all eight codes exactly (error 0 LSB), a ``wake_us`` of 2.036 µs, and 85.18 µW in all, 50.41 µW from ``avdd``, 26.65 µW from ``dvdd`` and 8.12 µW from ``vref``. It took 868 s of CPU and 1.77 GB at most. ``make plots`` took 170 s of CPU, nearly all of it in the ``conversion`` run at tt (run F), which read all eight codes exactly and a ``wake_us`` of 2.036 µs.
