@@ -295,6 +295,16 @@ Every DC error is the worst of the eight codes against the code whose centre was
 
 P_s is 65.7 nW at 378.15 K (run E). The figure of merit takes the power of the transistors at tt (run D) and the ENOB of the model at tt (run G). With the ENOB of ff_hot, 9.78 bits, it would be 96.9 fJ/step, but the power has been simulated at tt only. SNDR and ENOB come from the real-number model on parameters from block runs at each corner, and their noise part is an estimate from .noise of the preamplifier. DNL and INL use the end-point LSB of each sample, so a gain error shows in neither.
 
+.. figure:: spectrum.png
+   :alt: output spectrum of the model at ff_hot, in dB relative to the signal against frequency
+
+   Output spectrum of the real-number model at ff_hot, the corner with the lowest SNDR (run I). The record is the one of the SNDR row, 4,096 conversions of a 497.8 kHz sine at 0.99 of full scale, and every bin is shown relative to the signal bin, without a window because the record is coherent. The model runs on parameters from block runs at ff_hot, with ``cdac`` extracted and the sampler, preamplifier, latch and bias as schematic netlists. Its noise part is an estimate from .noise of the preamplifier and from kT/C, because ngspice's devices are silent in transient. The bench prints an SNDR of 60.635 dB for this record, the figure of run G at ff_hot. The largest spur, 81.7 dB below the signal at 489.0 kHz, is the fifth harmonic folded back, and no harmonic stands clear of the noise floor.
+
+.. figure:: linearity.png
+   :alt: DNL and INL of mismatch sample 1 at tt against code
+
+   DNL and INL of mismatch sample 1 at tt (seed 1, run J), from the transition levels of the real-number model with noise off, on the capacitances of the extracted ``cdac`` in that sample. The LSB is the end-point LSB. This sample's worst DNL is -0.109 LSB (codes 256 and 768) and its worst INL -0.112 LSB (code 806), against 0.211 LSB and 0.188 LSB for the worst of the 30 samples of run H. The narrowest codes are 256, 512 and 768, where the two top bits change, and the INL falls across each of them.
+
 The area is that of ``cdac`` alone, the two arrays of unit capacitors with their dummies, switches and reference decoupling. The sampler, comparator and bias are not drawn, and the logic has not been placed beside them, so the area of the macro is not known yet. For scale, the standard cells of ``sar_logic`` add up to 2,297 µm² after synthesis (``make logic``, Yosys ``stat``), before placement.
 
 .. figure:: cdac_layout.png
@@ -335,5 +345,11 @@ Runs
    * - H
      - ``signoff sim signoff/sar_adc.toml linearity --corner tt,ss_cold,ff_hot --samples 30``
      - Real-number model, Results
+   * - I
+     - ``make plots``, which runs ``signoff sim signoff/sar_adc.toml dynamic --corner ff_hot --samples 0``
+     - this page
+   * - J
+     - ``make plots``, which runs ``signoff sim signoff/sar_adc.toml linearity --corner tt --samples 2 -j 1``, of which sample 1 is drawn
+     - this page
 
-Run D read all eight codes exactly (error 0 LSB), a ``wake_us`` of 2.036 µs, and 85.18 µW in all, 50.41 µW from ``avdd``, 26.65 µW from ``dvdd`` and 8.12 µW from ``vref``. It took 868 s of CPU and 1.77 GB at most. ``make plots`` took 170 s of CPU, nearly all of it in the ``conversion`` run at tt (run F), which read all eight codes exactly and a ``wake_us`` of 2.036 µs.
+Run D read all eight codes exactly (error 0 LSB), a ``wake_us`` of 2.036 µs, and 85.18 µW in all, 50.41 µW from ``avdd``, 26.65 µW from ``dvdd`` and 8.12 µW from ``vref``. It took 868 s of CPU and 1.77 GB at most. ``make plots`` took 288 s of CPU. The ``conversion`` run at tt (run F) took most of it and read all eight codes exactly and a ``wake_us`` of 2.036 µs. The ``dynamic`` run at ff_hot (run I) took 58 s in its block runs and 28 s in the model, and each sample of the ``linearity`` run (run J) about 7 s. Sample 2 of run J, which is not drawn, has a worst DNL of 0.046 LSB and a worst INL of 0.074 LSB.

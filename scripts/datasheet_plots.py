@@ -1,9 +1,20 @@
-"""Generates the datasheet's plots: doc/wake.png from a conversion run's wake.raw (run by make plots)."""
+"""Generates the datasheet's plots (run by make plots): doc/wake.png from a conversion run's wake.raw,
+doc/spectrum.png from a dynamic run's codes.txt and doc/linearity.png from a linearity run's transitions.txt."""
 
+import argparse
 import array
+import math
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import model_bench  # noqa: E402
+import spectrum  # noqa: E402
+import transfer  # noqa: E402
+
+SAMPLE_RATE = 1e6
+FLOOR_DB = -160
 WAKE_SIGNALS = ("v(pd)", "v(xadc.tsmp)", "v(valid)", "v(xadc.topp)", "v(xadc.topn)", "v(xadc.vcm)")
 WAKE_END = 3e-6
 
@@ -106,10 +117,99 @@ def wake_plot(raw, png):
     plt.close(figure)
 
 
+def spectrum_points(path, cycles=model_bench.CYCLES):
+    """Frequencies (kHz) of bins 1 to N/2, their power in dB relative to the signal bin, and the SNDR (dB)."""
+    try:
+        codes = spectrum.read_codes(path)
+        sndr, _, _ = spectrum.figures(codes, cycles)
+    except spectrum.RunError as error:
+        raise RunError(str(error)) from None
+    powers = spectrum.bin_powers(codes)
+    signal = powers[cycles]
+    frequencies = [index * SAMPLE_RATE / len(codes) / 1e3 for index in range(1, len(powers))]
+    relative = [max(10 * math.log10(power / signal), FLOOR_DB) if power > 0 else FLOOR_DB for power in powers[1:]]
+    return frequencies, relative, sndr
+
+
+def linearity_points(path):
+    """DNL of codes 1 to 1022 and INL at the lower edges of codes 1 to 1023, in LSB, by code."""
+    try:
+        dnl, inl, _ = transfer.nonlinearity(transfer.read_levels(path))
+    except transfer.RunError as error:
+        raise RunError(str(error)) from None
+    return dict(zip(range(1, len(dnl) + 1), dnl)), dict(zip(range(1, len(inl) + 1), inl))
+
+
+def spectrum_plot(codes, png, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    frequencies, relative, sndr = spectrum_points(codes)
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    axis.plot(frequencies, relative, color="black", linewidth=0.5)
+    axis.set_xlim(0, SAMPLE_RATE / 2e3)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dB relative to the signal")
+    tone = model_bench.CYCLES * SAMPLE_RATE / spectrum.SAMPLES / 1e3
+    axis.set_title(f"model at {corner}: {tone:.1f} kHz, {spectrum.SAMPLES:,} samples, SNDR {sndr:.3f} dB",
+                   fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.tick_params(labelsize=8)
+
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
+
+
+def linearity_plot(levels, png, corner, sample):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    dnl, inl = linearity_points(levels)
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4))
+    for axis, values, label in zip(axes, (dnl, inl), ("DNL", "INL")):
+        worst = max(abs(value) for value in values.values())
+        axis.plot(list(values), list(values.values()), color="black", linewidth=0.5)
+        axis.set_ylabel(f"{label} (LSB)")
+        axis.set_title(f"{label}, worst {worst:.3f} LSB", fontsize=9, loc="left")
+        axis.set_ylim(-max(0.25, 1.2 * worst), max(0.25, 1.2 * worst))
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=8)
+    axes[1].set_xlabel("code")
+    axes[1].set_xlim(0, 2**transfer.BITS)
+    figure.suptitle(f"model at {corner}, mismatch sample {sample}", fontsize=10)
+
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        raise RunError("usage: datasheet_plots.py WAKE_RAW PNG")
-    wake_plot(*arguments)
+    parser = argparse.ArgumentParser(prog="datasheet_plots.py")
+    plots = parser.add_subparsers(dest="plot", required=True)
+    wake = plots.add_parser("wake", help="wake-up from a conversion run's wake.raw")
+    wake.add_argument("raw")
+    wake.add_argument("png")
+    dynamic = plots.add_parser("spectrum", help="spectrum from a dynamic run's codes.txt")
+    dynamic.add_argument("codes")
+    dynamic.add_argument("png")
+    dynamic.add_argument("--corner", required=True)
+    linearity = plots.add_parser("linearity", help="DNL and INL from a linearity run's transitions.txt")
+    linearity.add_argument("levels")
+    linearity.add_argument("png")
+    linearity.add_argument("--corner", required=True)
+    linearity.add_argument("--sample", type=int, required=True)
+    options = parser.parse_args(arguments)
+
+    if options.plot == "wake":
+        wake_plot(options.raw, options.png)
+    elif options.plot == "spectrum":
+        spectrum_plot(options.codes, options.png, options.corner)
+    else:
+        linearity_plot(options.levels, options.png, options.corner, options.sample)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import array
+import math
 import sys
 from pathlib import Path
 
@@ -64,3 +65,76 @@ def test_missing_file_fails(tmp_path):
 def test_run_too_short_fails():
     with pytest.raises(datasheet_plots.RunError, match="ends before"):
         datasheet_plots.window({"time": [1e-6, 2e-6]}, 0.5e-6)
+
+
+def write_lines(path, lines):
+    path.write_text("".join(f"{line}\n" for line in lines))
+    return path
+
+
+def sine_codes(cycles=datasheet_plots.model_bench.CYCLES):
+    return [round(511.5 + 506 * math.sin(2 * math.pi * cycles * index / 4096)) for index in range(4096)]
+
+
+def test_spectrum_of_a_known_record(tmp_path):
+    codes = write_lines(tmp_path / "codes.txt", sine_codes())
+    frequencies, relative, sndr = datasheet_plots.spectrum_points(codes)
+    assert len(frequencies) == len(relative) == 2048
+    assert frequencies[0] == pytest.approx(1e3 / 4096)
+    assert frequencies[-1] == pytest.approx(500)
+
+    signal = datasheet_plots.model_bench.CYCLES - 1
+    assert frequencies[signal] == pytest.approx(497.8, abs=0.05)
+    assert relative[signal] == pytest.approx(0)
+    assert max(relative[:signal] + relative[signal + 1:]) < -80
+    assert sndr == pytest.approx(61.9, abs=0.3)
+
+
+@pytest.mark.parametrize("lines, message", [
+    (sine_codes()[:4095], "4095 codes"),
+    (sine_codes()[:9] + ["5l2"] + sine_codes()[10:], "not a whole code"),
+    (sine_codes(cycles=100), "larger than the signal bin"),
+], ids=["short", "garbled", "wrong tone"])
+def test_bad_codes_fail(tmp_path, lines, message):
+    codes = write_lines(tmp_path / "codes.txt", lines)
+    with pytest.raises(datasheet_plots.RunError, match=message):
+        datasheet_plots.spectrum_points(codes)
+
+
+def test_missing_codes_file_fails(tmp_path):
+    with pytest.raises(datasheet_plots.RunError, match="cannot read"):
+        datasheet_plots.spectrum_points(tmp_path / "codes.txt")
+
+
+def known_levels():
+    """Transitions one LSB apart except code 100, which is 1.6 LSB wide."""
+    levels = [0.5]
+    for code in range(1, 1023):
+        levels.append(levels[-1] + (1.6 if code == 100 else 1.0))
+    return levels
+
+
+def test_linearity_of_a_known_file(tmp_path):
+    dnl, inl = datasheet_plots.linearity_points(write_lines(tmp_path / "transitions.txt", known_levels()))
+    assert list(dnl) == list(range(1, 1023))
+    assert list(inl) == list(range(1, 1024))
+    assert dnl[100] == pytest.approx(1.6 / (1022.6 / 1022) - 1)
+    assert dnl[101] == pytest.approx(1 / (1022.6 / 1022) - 1)
+    assert [inl[1], inl[1023]] == pytest.approx([0, 0], abs=1e-9)
+    assert max(inl.values()) == pytest.approx(inl[101])
+
+
+@pytest.mark.parametrize("lines, message", [
+    (known_levels()[:-1], "1022 levels"),
+    (known_levels()[:9] + ["9.5.1"] + known_levels()[10:], "not a number"),
+    (known_levels()[:9] + ["nan"] + known_levels()[10:], "not finite"),
+], ids=["short", "garbled", "nan"])
+def test_bad_transitions_fail(tmp_path, lines, message):
+    levels = write_lines(tmp_path / "transitions.txt", lines)
+    with pytest.raises(datasheet_plots.RunError, match=message):
+        datasheet_plots.linearity_points(levels)
+
+
+def test_missing_transitions_file_fails(tmp_path):
+    with pytest.raises(datasheet_plots.RunError, match="cannot read"):
+        datasheet_plots.linearity_points(tmp_path / "transitions.txt")

@@ -90,5 +90,5 @@ The project needs the `signoff` command, ngspice 45 with `d_cosim` and its Icaru
 | `make crossings`, `make fullscale` | the blocks' short testbenches at the crossings of the corners, and the conversion of alternating full-scale inputs (outside CI) |
 | `make time_step` | both converter decks at half of every time step, with the latch clock checked against the decision windows (outside CI) |
 | `signoff sim signoff/sar_adc.toml dynamic --corner tt` | the model's SNDR at one corner, on block runs of that corner (also `agreement` and `linearity`) |
-| `make plots` | the datasheet's wake-up plot from a `conversion` run at tt, with matplotlib in a virtual environment under `build/` (outside CI) |
+| `make plots` | the datasheet's wake-up plot from a `conversion` run at tt, and the model's spectrum at ff_hot and its DNL and INL of mismatch sample 1 at tt, with matplotlib in a virtual environment under `build/` (outside CI) |
 | `bash .ci/run` | builds everything, runs the tests and `signoff run` on each configuration, and prints `signoff/pending` |
