@@ -172,7 +172,9 @@ The gate view therefore costs about 0.6 MB per MOSFET and 77 CPU-seconds per sim
 Self-checking bench
 ~~~~~~~~~~~~~~~~~~~
 
-The bench ``logic`` runs ``scripts/logic_bench.py``, which compiles ``tests/cases/logic_bench.sv`` with Icarus around the RTL and again around the gate netlist ``build/logic/sar_logic.v`` with the kit's functional models, and prints ``failures`` as the sum of both. The comparator is the module ``comparator_standin`` (``tests/cases/comparator_standin.sv``). It holds the differential input at the falling edge of ``tsmp``, reads the 36 driver pairs of each side on every rising edge of ``latch_clk``, and sets ``cmp`` 2 ns later to the sign of ``topn`` less ``topp`` for an ideal split array of 512 units a side with ``vref`` of 1.2 V. A node that is floating, contended or unknown at a decision gives an unknown ``cmp``. The real-number model replaces this module by one with the same ports (``vinp``, ``vinn``, ``pd``, ``tsmp``, ``smp``, ``latch_clk``, the four driver buses and ``cmp``), given to the script as ``--comparator FILE --module NAME``, and the bench is unchanged.
+The bench ``logic`` runs ``scripts/logic_bench.py``, which compiles ``tests/cases/logic_bench.sv`` with Icarus around the RTL and again around the gate netlist ``build/logic/sar_logic.v`` with the kit's functional models, and prints ``failures`` as the sum of both. The analog side is the real-number model ``sar_model`` (see Real-number model, Design). Its sampler takes the input on the falling edge of ``tsmp``, its DAC follows the 72 driver outputs, and its comparator answers every rising edge of ``latch_clk`` on ``cmp``.
+
+The bench has no corner, so it cannot run the block decks that give the model its parameters elsewhere. It runs the model on the nominal set that the model defines for itself (see Real-number model, Nominal set): the drawn split array of 512 units of 2.6 fF a side with no parasitic capacitance, a 1.2 V reference at 27 C, a flat on-resistance, no offset and no noise. The bench takes the reference from the model, and every level lies at the centre of its code, half an LSB from either transition, so every expected code is exact. A node whose pull-up and pull-down are both on, or whose driver is unknown, stops the model and with it the bench.
 
 Every sampling instant opens a conversion, which must end in exactly one ``valid`` before the next sampling instant. The bench checks the following.
 
@@ -189,7 +191,7 @@ power-down                                    ``valid`` and ``latch_clk`` low, `
 ``pd`` pulse with the clock stopped           clock stopped high in cycle 7, ``pd`` high for 100 ns, clock restarted 100 ns after the release, then the code of the next level
 ============================================= =================================================================================
 
-Of 18 levels applied, 15 are converted and checked, and the 3 conversions that ``pd`` cuts short are counted and left unchecked. The bench simulates 22 us and prints ``codes_checked`` and ``failures``.
+Of 18 levels applied, 15 are converted and checked, and the 3 conversions that ``pd`` cuts short are counted and left unchecked. The bench simulates 22 us and prints ``codes_checked`` and ``failures`` for each netlist.
 
 Reset test
 ~~~~~~~~~~
@@ -239,7 +241,7 @@ The run took 104 s of CPU (94 s user, 11 s system) and 103 s of wall time, of wh
 Planted fault
 ~~~~~~~~~~~~~
 
-``tests/faults/decision_count_short.patch`` ends the decision window of the sequencer one cycle early (``next_count < 4'd14``), so the latch clock stops after cycle 13, bit 0 is never decided and ``data_0`` repeats D1. signoff applies it to a copy of the project through the ``[[fault]]`` entry of ``signoff/sar_adc.toml`` and expects ``logic_bench`` to fail. In that copy the bench counted 23 failures on the RTL (9 decisions in every conversion and the codes whose D0 differs from D1), and the gate netlist, which the patch does not reach, stayed clean.
+``tests/faults/decision_count_short.patch`` ends the decision window of the sequencer one cycle early (``next_count < 4'd14``), so the latch clock stops after cycle 13, bit 0 is never decided and ``data_0`` repeats D1. signoff applies it to a copy of the project through the ``[[fault]]`` entry of ``signoff/sar_adc.toml`` and expects ``logic_bench`` to fail. In a patched copy the bench around the model counted 23 failures on the RTL (9 decisions in every conversion and the codes whose D0 differs from D1), and the gate netlist, which the patch does not reach, stayed clean (``python3 scripts/logic_bench.py`` in the copy, hand run, not kept).
 
 Not run
 -------

@@ -10,7 +10,7 @@ Sampler
    Each bottom-plate node tracks its input through the on-resistance R(v) of its transmission gate, interpolated from the ``sampler_ron`` sweep. A node of 16 units or more takes the 128-unit node's resistance scaled by its number of legs, and a smaller node the resistance of one leg. With tau = R(v) C, where C is the node's own capacitance, a node holds v(t_s) - tau dv/dt at the sampling instant, plus what is left of its step from the state that the last conversion left, decaying as exp(-T/tau) over the track window T. The second term is zero for a working gate and keeps an open gate at its last state. Each top plate takes a kT/C draw from its total capacitance, including the preamplifier's input.
 
 Capacitor DAC
-   Each top plate floats from the sampling instant on. Its change is set by the charge that every node moves onto it, through that node's capacitance to it, against the plate's total capacitance, and the two plates are coupled through their capacitance to each other. The preamplifier's input capacitance is added to each plate's total. A node whose pull-up is on is at ``vref``, one whose pull-down is on is at ``avss``, and one with neither keeps its charge.
+   Each top plate floats from the sampling instant on. Its change is set by the charge that every node moves onto it, through that node's capacitance to it, against the plate's total capacitance, and the two plates are coupled through their capacitance to each other. The preamplifier's input capacitance is added to each plate's total. A node whose pull-up is on is at ``vref``, one whose pull-down is on is at ``avss``, and one with neither keeps its charge. The drivers are read 1 ps after they change, because in the zero-delay gate netlist the pull-up and pull-down of a node that goes from ``vref`` to ``avss`` can disagree for a delta cycle (see Driver race in the model). A node with both drivers on after that, or with an unknown driver, stops the run.
 
 Comparator
    ``cmp`` is set on each rising edge of ``latch_clk`` from ``topn - topp``, less the comparator offset times the top-plate attenuation, plus a normal draw of the preamplifier's input-referred noise. Every random draw is seeded, from ``SIGNOFF_SEED`` in a mismatch sample and from 1 otherwise.
@@ -18,7 +18,7 @@ Comparator
 Parameters
 ----------
 
-No parameter is typed in. Each bench simulates its blocks at its own corner, through the kit header and the cell netlists that signoff passes to it (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``), with the extracted ``cdac``, and writes the results to ``model.txt`` in its own run folder. The block decks are the project's own testbenches, run as they stand apart from their title line, with the kit's standard cells included where a deck uses them.
+No parameter is typed into a bench. Each bench simulates its blocks at its own corner, through the kit header and the cell netlists that signoff passes to it (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``), with the extracted ``cdac``, and writes the results to ``model.txt`` in its own run folder. The block decks are the project's own testbenches, run as they stand apart from their title line, with the kit's standard cells included where a deck uses them.
 
 .. list-table::
    :header-rows: 1
@@ -45,6 +45,31 @@ No parameter is typed in. Each bench simulates its blocks at its own corner, thr
 The DAC run holds every node on its own source at mid-scale with every driver off and the sampler open, as after the sampling instant. The current into each plate's source gives its capacitance to the driven node. Driving a plate gives its total capacitance and the coupling to the other plate. The total includes the sampler's top-plate switches and their junctions, and every wire that the extraction holds.
 
 The noise part of every dynamic figure is an estimate, because ngspice's devices are silent in transient. The comparator noise is integrated to 100 GHz, well past the latch's bandwidth, so it is high.
+
+Nominal set
+~~~~~~~~~~~
+
+A run that names no parameter file (``PARAMETERS`` empty) uses the model's own nominal set in place of block runs. Only the ``logic`` bench runs it, because that bench has no corner (see sar_logic, Self-checking bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Nominal value
+   * - ``vref``, temperature
+     - 1.2 V, 27 C
+   * - capacitance of each node to its own top plate, and of the node
+     - its number of units times 2.6 fF, the drawn unit
+   * - capacitance of each top plate in total
+     - 512 units, 1.331 pF
+   * - coupling between the plates, preamplifier input capacitance
+     - none
+   * - R(v) of the 128-unit node and of one leg
+     - 250 ohm and 2 kohm at every input level
+   * - comparator offset, comparator noise, kT/C
+     - none
+
+With this set the split array is ideal and every transition lies exactly on its code boundary, so a level at the centre of a code converts to that code.
 
 Benches
 -------

@@ -66,29 +66,35 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
     return $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
-  // read the parameter file
-  initial begin
+  // nominal set when no file is named: an ideal split array of the drawn unit, no offset, no noise
+  localparam real UNIT = 2.6e-15;
+  localparam real RON_GROUP = 250.0;
+
+  task automatic nominal();
+    vref = 1.2;
+    kelvin = 300.15;
+    for (int k = 0; k < NODES; k++) begin
+      c_node[k] = units(k) * UNIT;
+      c_top_p[k] = k < 18 ? c_node[k] : 0;
+      c_top_n[k] = k < 18 ? 0 : c_node[k];
+    end
+    c_total_p = 512 * UNIT;
+    c_total_n = 512 * UNIT;
+    c_between = 0;
+    c_input = 0;
+    ron_points = 2;
+    ron_volts[0] = 0;
+    ron_volts[1] = vref;
+    foreach (ron_group[k]) begin
+      ron_group[k] = RON_GROUP;
+      ron_leg[k] = 8 * RON_GROUP;
+    end
+  endtask
+
+  task automatic read_file();
     int file, count, index;
     string name;
     real value;
-
-    foreach (c_top_p[k]) begin
-      c_top_p[k] = -1;
-      c_top_n[k] = -1;
-      c_node[k] = -1;
-    end
-    c_total_p = -1;
-    c_total_n = -1;
-    c_between = -1;
-    c_input = -1;
-    vref = -1;
-    kelvin = -1;
-    offset = 0;
-    attenuation = 1;
-    noise_rms = 0;
-    ron_points = 0;
-    seed = 1;
-    noisy = 0;
 
     file = $fopen(PARAMETERS, "r");
     if (file == 0) $fatal(1, "cannot open %s", PARAMETERS);
@@ -118,6 +124,30 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
       else $fatal(1, "%s: unknown parameter %s", PARAMETERS, name);
     end
     $fclose(file);
+  endtask
+
+  // parameters
+  initial begin
+    foreach (c_top_p[k]) begin
+      c_top_p[k] = -1;
+      c_top_n[k] = -1;
+      c_node[k] = -1;
+    end
+    c_total_p = -1;
+    c_total_n = -1;
+    c_between = -1;
+    c_input = -1;
+    vref = -1;
+    kelvin = -1;
+    offset = 0;
+    attenuation = 1;
+    noise_rms = 0;
+    ron_points = 0;
+    seed = 1;
+    noisy = 0;
+
+    if (PARAMETERS == "") nominal();
+    else read_file();
 
     foreach (c_node[k])
       if (c_top_p[k] < 0 || c_top_n[k] < 0 || c_node[k] < 0) $fatal(1, "node %0d has no capacitance", k);
@@ -155,7 +185,10 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
   end
 
   // bottom plates follow their drivers; a node with neither driver on keeps its charge
+  // the drivers are read 1 ps after they change, because in a zero-delay gate netlist the pull-up
+  // and pull-down of a node that goes from vref to avss can differ for a delta cycle
   always @(up_b_p or down_p or up_b_n or down_n) begin
+    #1;
     if (sampled) begin
       for (int k = 0; k < 18; k++) begin
         bottom[k] = drive(up_b_p[k], down_p[k], bottom[k]);
@@ -168,6 +201,7 @@ module sar_model #(parameter string PARAMETERS = "model.txt") (
   always @(posedge sample) sampled = 0;
 
   function automatic real drive(logic up_b, logic down, real present);
+    if ((^{up_b, down}) === 1'bx) $fatal(1, "unknown driver at %0t", $realtime);
     if (!up_b && !down) return vref;
     if (up_b && down) return 0.0;
     if (up_b && !down) return present;

@@ -1,9 +1,5 @@
-"""Self-checking bench and reset test of sar_logic in Icarus, printed as signoff figures.
+"""Self-checking bench around the real-number model and reset test of sar_logic in Icarus, printed as signoff figures."""
 
-python3 scripts/logic_bench.py [--comparator FILE --module NAME]
-"""
-
-import argparse
 import os
 import re
 import subprocess
@@ -13,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = "rtl/sar_logic.sv"
 GATES = "build/logic/sar_logic.v"
+MODEL = "model/sar_model.sv"
 CASES = "tests/cases"
 
 
@@ -59,18 +56,15 @@ def simulate(top, sources, work, tag, defines=()):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--comparator", default=f"{CASES}/comparator_standin.sv")
-    parser.add_argument("--module", default="comparator_standin")
-    options = parser.parse_args(arguments)
+    if arguments:
+        raise BenchError("usage: logic_bench.py")
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/runs/logic_bench"))
     work.mkdir(parents=True, exist_ok=True)
     os.chdir(ROOT)
 
     failures = 0
     for view, netlist in (("rtl", RTL), ("gates", GATES)):
-        log = simulate("logic_bench", [netlist, options.comparator, f"{CASES}/logic_bench.sv"], work, f"bench_{view}",
-                       [f"COMPARATOR={options.module}"])
+        log = simulate("logic_bench", [netlist, MODEL, f"{CASES}/logic_bench.sv"], work, f"bench_{view}")
         counts = figures(log, ["failures", "codes_checked"])
         print(f"codes_checked_{view} = {counts['codes_checked']}")
         print(f"failures_{view} = {counts['failures']}")

@@ -9,13 +9,13 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import logic_bench  # noqa: E402
 
 RTL = ROOT / "rtl/sar_logic.sv"
-STANDIN = ROOT / "tests/cases/comparator_standin.sv"
+MODEL = ROOT / "model/sar_model.sv"
 BENCH = ROOT / "tests/cases/logic_bench.sv"
 RESET = ROOT / "tests/cases/reset_test.sv"
 
 
 def bench_counts(netlist, tmp_path):
-    log = logic_bench.simulate("logic_bench", [netlist, STANDIN, BENCH], tmp_path, "bench", ["COMPARATOR=comparator_standin"])
+    log = logic_bench.simulate("logic_bench", [netlist, MODEL, BENCH], tmp_path, "bench")
     return logic_bench.figures(log, ["failures", "codes_checked"])
 
 

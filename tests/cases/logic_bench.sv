@@ -1,19 +1,12 @@
 `timescale 1ns / 1ps
 
-`ifndef COMPARATOR
-`define COMPARATOR comparator_standin
-`endif
-
 module logic_bench;
 
   localparam real HALF = 31.25;
-  localparam real VREF = 1.2;
-  localparam real LSB = 2 * VREF / 1024;
-  localparam real COMMON = VREF / 2;
   localparam int WAKE_EDGES = 33;
 
   logic        clk = 1'b0, pd = 1'b1, clock_on = 1'b1;
-  real         vinp = COMMON, vinn = COMMON;
+  real         vinp = 0.0, vinn = 0.0, flat = 0.0;
   wire         cmp;
   wire  [9:0]  data;
   wire         valid, latch_clk, tsmp, smp, smp_b;
@@ -21,10 +14,20 @@ module logic_bench;
 
   sar_logic dut (.*);
 
-  `COMPARATOR comparator (
-    .vinp(vinp), .vinn(vinn), .pd(pd), .tsmp(tsmp), .smp(smp), .latch_clk(latch_clk),
-    .up_b_p(up_b_p), .down_p(down_p), .up_b_n(up_b_n), .down_n(down_n), .cmp(cmp)
+  // the model's nominal set, with no offset and no noise
+  sar_model #(.PARAMETERS("")) analog (
+    .sample(tsmp), .latch_clk, .up_b_p, .down_p, .up_b_n, .down_n,
+    .vinp, .vinn, .slope_p(flat), .slope_n(flat), .cmp
   );
+
+  // full scale and common mode from the model's reference
+  function automatic real lsb();
+    return 2 * analog.vref / 1024;
+  endfunction
+
+  function automatic real common();
+    return analog.vref / 2;
+  endfunction
 
   always #HALF if (clock_on) clk = ~clk;
 
@@ -51,8 +54,8 @@ module logic_bench;
   bit  input_free = 1'b1;
 
   task automatic set_level(real difference);
-    vinp = COMMON + difference / 2;
-    vinn = COMMON - difference / 2;
+    vinp = common() + difference / 2;
+    vinn = common() - difference / 2;
   endtask
 
   task automatic next_level;
@@ -73,7 +76,7 @@ module logic_bench;
   endtask
 
   function automatic real centre(int code);
-    return (code + 0.5 - 512) * LSB;
+    return (code + 0.5 - 512) * lsb();
   endfunction
 
   // each sampling instant opens a conversion, which must end in exactly one valid
