@@ -198,7 +198,7 @@ Reset test
 
 ``tests/cases/reset_test.sv`` starts with every register and ``pd`` unknown, so all 87 outputs are unknown at 1 ns (printed as ``unknown_at_start``, and the script stops if it is 0). ``pd`` is asserted at 5 ns, before the first clock edge, held over four rising edges and released, and the clock runs on through the 34 cycles of wake-up and three conversions with ``cmp`` toggled after every latch clock. Every output is checked 1 ns after every clock edge and every edge of ``pd`` from the assertion on. ``unknown_outputs`` counts the outputs found unknown at any check, on the RTL and on the gate netlist together.
 
-``tests/test_logic_bench.py`` runs both on the two netlists and on three faulty copies of the RTL, each of which must fail: the planted patch below, the P-side low halves switched by the rejected bit instead of the decision (drivers valid, codes wrong), and the output register without its clear, which the reset test reports as 10 unknown outputs.
+``tests/test_logic_bench.py`` runs both on the two netlists and on four faulty copies of the RTL, each of which must fail: the planted patch below, the P-side low halves switched by the rejected bit instead of the decision (drivers valid, codes wrong), the P-side dummy unit's pull-down held on through the conversion, which stops the model on a contended node, and the output register without its clear, which the reset test reports as 10 unknown outputs.
 
 OpenROAD flow
 ~~~~~~~~~~~~~

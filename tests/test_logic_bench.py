@@ -68,6 +68,12 @@ def test_bench_catches_p_low_halves_on_the_wrong_decision(tmp_path):
     assert bench_counts(copy, tmp_path)["failures"] > 0
 
 
+def test_model_stops_on_a_contended_node(tmp_path):
+    copy = edited(tmp_path, ("    down_p[0] = idle;", "    down_p[0] = 1'b1;"))
+    with pytest.raises(logic_bench.BenchError):
+        bench_counts(copy, tmp_path)
+
+
 def test_reset_test_catches_a_register_without_clear(tmp_path):
     copy = edited(tmp_path, ("    if (!clear_b) data <= '0;\n    else if", "    if (1'b0) data <= '0;\n    else if"))
     log = logic_bench.simulate("reset_test", [copy, RESET], tmp_path, "reset")
