@@ -9,13 +9,13 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import logic_bench  # noqa: E402
 
 RTL = ROOT / "rtl/sar_logic.sv"
-STANDIN = ROOT / "tests/cases/comparator_standin.sv"
+MODEL = ROOT / "model/sar_model.sv"
 BENCH = ROOT / "tests/cases/logic_bench.sv"
 RESET = ROOT / "tests/cases/reset_test.sv"
 
 
 def bench_counts(netlist, tmp_path):
-    log = logic_bench.simulate("logic_bench", [netlist, STANDIN, BENCH], tmp_path, "bench", ["COMPARATOR=comparator_standin"])
+    log = logic_bench.simulate("logic_bench", [netlist, MODEL, BENCH], tmp_path, "bench")
     return logic_bench.figures(log, ["failures", "codes_checked"])
 
 
@@ -66,6 +66,12 @@ def test_bench_catches_p_low_halves_on_the_wrong_decision(tmp_path):
     copy = edited(tmp_path, ("up_b_p[k + 1] = ~(conv & decision[k]);", "up_b_p[k + 1] = ~(conv & rejected[k]);"),
                   ("down_p[k + 1] = idle | (conv & ~decision[k]);", "down_p[k + 1] = idle | (conv & ~rejected[k]);"))
     assert bench_counts(copy, tmp_path)["failures"] > 0
+
+
+def test_model_stops_on_a_contended_node(tmp_path):
+    copy = edited(tmp_path, ("    down_p[0] = idle;", "    down_p[0] = 1'b1;"))
+    with pytest.raises(logic_bench.BenchError):
+        bench_counts(copy, tmp_path)
 
 
 def test_reset_test_catches_a_register_without_clear(tmp_path):
