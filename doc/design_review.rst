@@ -36,7 +36,7 @@ The plan was read against the specification before any circuit was built, again 
      - A `pd` pulse between clock edges resets the bias but no flip-flop, a stopped clock resumes mid-sequence, and `pd` in cycle 14 still pulses `valid`.
      - moderate
      - `pd` clears synchroniser, sequencer and `valid` asynchronously and is released through two flip-flops.
-     - RTL sequence test; `logic` bench (not built yet)
+     - RTL sequence test; `logic` bench on the RTL and the gate netlist around the real-number model, with the three cases and the planted fault `decision_count_short` (row `logic_bench`)
    * - R6
      - Long-channel pull-ups to `vref` have no overdrive at ss_cold, so the large bits settle in microseconds.
      - moderate
@@ -81,7 +81,7 @@ The plan was read against the specification before any circuit was built, again 
      - The stock flow removes and resizes the port buffers that every run simulates.
      - minor
      - Buffers marked dont_touch, `DONT_BUFFER_PORTS = 1`, and the flow script checks each port's buf_2.
-     - `flow` (not built yet)
+     - `flow`, which stops unless every port of the routed netlist still meets its own buf_2; without the marking the stock flow removed all 90 buffers in global placement (Logic page, OpenROAD flow)
    * - R15
      - At a 1 ns maximum step the gate view read every level 1 LSB off, because each level has one decision on a 0.5 LSB residue and the first nanosecond of regeneration carries about 1 mV of numerical error.
      - serious
@@ -111,4 +111,4 @@ The plan was read against the specification before any circuit was built, again 
      - A bias fault that voids `bias_startup` through a failed measure is a crash and no catch, and one moved unit of a bit-8 half is under LVS's 1% tolerance.
      - minor
      - `settle_us` prints the window's length when the bias never settles; the layout fault moves a bit-7 unit (1.6%).
-     - the planted faults' own runs in `signoff run`
+     - the planted faults' own runs in `signoff run`: `bias_startup_open` (row `bias_startup`), `cdac_unit_swap` (LVS of `cdac`), `sampler_phase` (row `sndr`, caught at tt and ss_cold) and `decision_count_short` (row `logic_bench`)
