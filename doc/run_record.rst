@@ -1,6 +1,56 @@
 Run record
 ==========
 
+``bash .ci/run`` on a clean clone of 632b379, the commit that joined the real-number model, the logic bench and flow and the datasheet, with an empty HOME and ``SIGNOFF_JOBS=8`` on 8 cores, took 20 min 41 s of wall time and 4,981 s (83 CPU-minutes) of user and system time, build, tests, Magic, KLayout, Netgen, Icarus and OpenROAD included, against the 180 CPU-minutes of the plan (Budgets). The 177 tests passed, ``signoff run signoff/cdac.toml`` ended ``SIGNOFF PASS``, and ``signoff run signoff/sar_adc.toml`` ended ``SIGNOFF PASS`` with 24 of 24 rows met and its three planted faults caught. The converter rows read as in the table below (Converter figures), with ``power`` 85.18 uW, ``fullscale_top_headroom`` 0.158 V and ``fullscale_top_min`` 0.386 V. The model's rows read an SNDR of 60.64 dB and an ENOB of 9.78 bit at ff_hot (61.21 dB at best), a worst DNL of 0.211 LSB over 30 samples at tt with no missing code, and no code difference between the model and the conversion deck at any corner. Every converter run simulates ``cdac`` extracted from its layout and the other analog blocks as schematics.
+
+CPU time and peak memory of the ngspice runs of that CI run, read from ``/proc`` every 2 s, so each CPU time may be short by up to 2 s and runs of under 2 s may be missed. The model's Icarus runs and the flow are not in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count seen
+     - CPU time each
+     - Peak memory
+   * - ``conversion``, nominal and mismatch
+     - 12
+     - 148 to 209 s
+     - 545 MB
+   * - ``conversion_gates``, tt
+     - 1
+     - 938 s
+     - 1.73 GB
+   * - ``conversion_fullscale``, ss_cold
+     - 1
+     - 156 s
+     - 545 MB
+   * - ``agreement``, block decks and conversion deck
+     - 8
+     - up to 182 s, 678 s in all
+     - 553 MB
+   * - ``dynamic``, block decks, clean and with the planted fault
+     - 16
+     - up to 61 s, 345 s in all
+     - 224 MB
+   * - ``linearity``, DAC decks
+     - 26
+     - up to 2 s
+     - 151 MB
+   * - ``pd_current``, ff_hot
+     - 1
+     - 42 s
+     - 541 MB
+   * - ``bias_startup``, clean and with the planted fault
+     - 6
+     - up to 1 s
+     - 42 MB
+   * - ``dac_nodes`` (``signoff/cdac.toml``)
+     - 3
+     - 15 to 17 s
+     - 432 MB
+
+The ngspice runs seen add up to 4,315 s. The earlier CI runs follow.
+
 Figures of the converter benches and the cost of every run. The figures below come from one ``bash .ci/run`` on a clean clone of the commit that joined the second comparator, the drawn DAC and the decision windows (62695cb), with an empty HOME and ``SIGNOFF_JOBS=4`` on 8 cores while three other simulations shared the machine. Every converter run there simulates ``cdac`` as drawn and extracted with capacitance only (the run's ``cells.spice`` holds its 1,220 extracted capacitors), and the other analog blocks and the logic's port buffers as schematic netlists. signoff's own table of values labels these rows ``schematic``, after the blocks that are not drawn. ngspice runs on one thread, so CPU time is that thread's.
 
 The sampler's gate drivers and the latch's 4/0.3 um pfets moved some figures. Those come from one ``bash .ci/run`` on a clean clone of the commit that added them (d9dc040), with an empty HOME and ``SIGNOFF_JOBS=3`` on 8 cores while other simulations shared the machine, and the earlier figure follows in brackets. That commit bounded the gate view's steps at its clock edges in a first form, which the present decks replace (see Clock edges in the gate view). The rows ``fullscale_top_headroom``, ``fullscale_top_min`` and ``fullscale_levels`` are new in that run. The same figures came out of the separate ``signoff sim`` runs of each bench named in the Sampler and capacitor DAC and Comparator pages.

@@ -16,7 +16,7 @@ sar_adc is a 10-bit, 1 MS/s differential SAR ADC hard macro on SKY130 (sky130A) 
 
 ## Results
 
-The transistor rows below come from one `bash .ci/run` on a clean clone of this commit's code, with an empty HOME: its whole `signoff run` of `signoff/sar_adc.toml` and `signoff/cdac.toml`. Every converter run simulates the DAC core (`cdac`) as drawn in Magic and extracted (capacitance only), and the other analog blocks and the logic's port buffers as schematic netlists. The model's rows and the logic's rows are not in that run yet. Their figures come from `signoff sim` runs of their benches, recorded in the Real-number model page and the Logic page in `doc/`.
+The transistor rows below come from one `bash .ci/run` on a clean clone of this commit's code, with an empty HOME: its whole `signoff run` of `signoff/sar_adc.toml` and `signoff/cdac.toml`. Every converter run simulates the DAC core (`cdac`) as drawn in Magic and extracted (capacitance only), and the other analog blocks and the logic's port buffers as schematic netlists. The model's rows take their parameters from block runs at the same corner in that run, and the logic's rows come from Icarus and the OpenROAD flow in the same run. `signoff run signoff/sar_adc.toml` ended `SIGNOFF PASS` there, with all 24 rows met and the three planted faults of that configuration caught.
 
 | Row | Figure | Worst | Limit | Source |
 |---|---|---|---|---|
@@ -24,18 +24,18 @@ The transistor rows below come from one `bash .ci/run` on a clean clone of this 
 | `dc_levels` | `conversion.error_lsb`, tt, ss_cold, ff_hot | 0 LSB | 2 LSB | extracted DAC, other blocks schematic, logic co-simulated |
 | `dc_levels_mismatch` | `conversion.error_lsb`, 3 seeds a corner | 1 LSB | 4 LSB | extracted DAC, other blocks schematic, logic co-simulated |
 | `wake` | `conversion.wake_us` | 2.04 us | 3 us | extracted DAC, other blocks schematic, logic co-simulated |
-| `power` | `conversion_gates.power_uw`, tt | 85.3 uW | 180 uW | extracted DAC, other blocks schematic, logic as transistors |
+| `power` | `conversion_gates.power_uw`, tt | 85.2 uW | 180 uW | extracted DAC, other blocks schematic, logic as transistors |
 | `pd_current` | `pd_current.ipd_na`, ff_hot | 1.0 nA | 200 nA (stretch 50 nA) | extracted DAC, other blocks schematic, logic co-simulated |
 | `bias_startup` | `bias_startup.settle_us` | 0.62 us (ss_cold) | 1.0 us | schematic |
 | `cosim_clean`, `cosim_clean_pd` | `cosim_unknowns` | 0 | 0 | extracted DAC, other blocks schematic, logic co-simulated |
-| `fullscale_top_headroom` | `conversion_fullscale.top_headroom_v`, ss_cold | 0.159 V | at least 0 | extracted DAC, other blocks schematic, logic co-simulated |
-| `fullscale_top_min` | `conversion_fullscale.top_min_v`, ss_cold | 0.388 V | at least 0 | extracted DAC, other blocks schematic, logic co-simulated |
+| `fullscale_top_headroom` | `conversion_fullscale.top_headroom_v`, ss_cold | 0.158 V | at least 0 | extracted DAC, other blocks schematic, logic co-simulated |
+| `fullscale_top_min` | `conversion_fullscale.top_min_v`, ss_cold | 0.386 V | at least 0 | extracted DAC, other blocks schematic, logic co-simulated |
 | `fullscale_levels` | `conversion_fullscale.error_lsb`, ss_cold | 0 LSB | 2 LSB | extracted DAC, other blocks schematic, logic co-simulated |
 | `cdac` drawn | DRC (Magic, KLayout), LVS | 0 errors, match | 0, match | layout |
 | `dac_step_error` (`signoff/cdac.toml`) | `dac_nodes.step_error_lsb` | -0.032 LSB (ff_hot) | +/-0.1 LSB | extracted DAC |
-| `sndr`, `enob` | `dynamic.sndr_db`, `dynamic.enob_bits` | 60.64 dB, 9.78 bit (ff_hot) | 56 dB, 9.0 bit | model on block runs of the same corner, noise part an estimate from .noise; `signoff sim`, not the CI run |
-| `dnl`, `missing_codes` | `linearity.dnl_lsb`, `linearity.missing_codes`, 30 seeds a corner | 0.229 LSB (ff_hot), 0 | 0.7 LSB, 0 | model on the extracted DAC of each sample; `signoff sim`, not the CI run |
-| `model_agreement` | `agreement.max_diff_lsb` | 0 LSB | 1 LSB | model against the conversion deck; `signoff sim`, not the CI run |
+| `sndr`, `enob` | `dynamic.sndr_db`, `dynamic.enob_bits` | 60.64 dB, 9.78 bit (ff_hot) | 56 dB (stretch 58 dB), 9.0 bit | model on block runs of the same corner, noise part an estimate from .noise |
+| `dnl`, `missing_codes` | `linearity.dnl_lsb`, `linearity.missing_codes`, 30 seeds at tt | 0.211 LSB (sample 12), 0 | 0.7 LSB, 0 | model on the extracted DAC of each sample |
+| `model_agreement` | `agreement.max_diff_lsb`, tt, ss_cold, ff_hot | 0 LSB | 1 LSB | model against the conversion deck |
 | `logic_bench`, `reset_unknowns` | `logic.failures`, `logic.unknown_outputs` | 0, 0 | 0 | RTL and gate netlist in Icarus |
 | `setup_slack_slow`, `setup_slack_fast` | `flow.setup_slack_*_ns`, 5% derate | 5.339 ns (slow) | at least 0 | routed logic, OpenROAD |
 | `hold_slack_slow`, `hold_slack_fast` | `flow.hold_slack_*_ns`, 5% derate | 0.229 ns (fast) | at least 0 | routed logic, OpenROAD |
