@@ -96,7 +96,7 @@ A conversion takes 16 clock cycles. The input is tracked for cycles 0 to 4 and s
 .. figure:: wake.png
    :alt: pd, tsmp, valid, both top plates and vcm over the first 3 us after power-down
 
-   Wake-up at tt, extracted DAC with the other blocks as schematic and the logic co-simulated (run F). ``pd`` is released at 0.10 µs, and ``vcm`` comes up with both top plates on it, overshoots to 1.32 V and settles near 0.96 V. ``tsmp`` falls at the first sampling instant, 1.48 µs, and ``valid`` rises with the first code at 2.14 µs. The dip of ``vcm`` and the plates to -0.6 V in the first 0.1 µs belongs to the testbench, which starts with the supplies up and the co-simulated logic's outputs low, so ``tsmp`` rises from 0 V to 1.8 V within 1.5 ns of the start.
+   Wake-up at tt, extracted DAC with the other blocks as schematic and the logic co-simulated (run F). ``pd`` is released at 0.10 µs, and ``vcm`` comes up with both top plates on it, overshoots to 1.32 V and settles near 0.96 V. ``tsmp`` falls at the first sampling instant, 1.48 µs, and ``valid`` rises with the first code at 2.14 µs. In the first 2 ns ``vcm`` and the plates dip to -0.6 V, lowest at 1.45 ns, while ``pd`` and ``tsmp`` rise from 0 V to 1.8 V, because the testbench starts from an operating point with the supplies up and those two inputs low (``conversion`` at tt in the CI run of 632b379, read from its ``wake.raw``). A supply ramp with ``pd`` held high has not been simulated.
 
 Electrical characteristics
 --------------------------
