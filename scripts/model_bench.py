@@ -1,13 +1,14 @@
 """Command benches of the real-number model: agreement, dynamic and linearity."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import codes  # noqa: E402
 from model import blocks  # noqa: E402
 
 LEVELS = (42, 149, 259, 426, 597, 764, 874, 981)
@@ -68,9 +69,10 @@ def agreement(folder):
 
     body = (blocks.ROOT / "benches/conversion.sp").read_text().split("\n", 1)[1]
     log, conversion_seconds = blocks.simulate("conversion", blocks.deck("conversion for the model", body), folder)
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    found = script("codes.py", "conversion.txt", ",".join(map(str, LEVELS)))
-    transistor_codes = [int(value) for value in re.findall(r"(?m)^code_\d+ = (\d+)$", found)]
+    try:
+        transistor_codes = [code for _, code in codes.conversions(codes.read_table(Path(folder) / "conversion.txt"))]
+    except codes.RunError as error:
+        raise blocks.RunError(f"conversion: {error}") from None
     if len(transistor_codes) != len(LEVELS) or len(model_codes) != len(LEVELS):
         raise blocks.RunError(f"{len(transistor_codes)} transistor and {len(model_codes)} model codes")
 
@@ -87,7 +89,6 @@ def linearity(folder):
     blocks.parameters(Path(folder) / "model.txt", dac_rows=dac, noisy=False, seed=seed())
     vref = float(blocks.environment("SIGNOFF_VREF"))
     model_seconds = blocks.run_model(folder, "+mode=transitions", f"+vref={vref!r}", "+out=transitions.txt")
-    os.environ["SIGNOFF_DIR"] = str(folder)
     print(script("transfer.py", "transitions.txt"), end="")
     print(f"spice_cpu_s = {spice_seconds:.1f}")
     print(f"model_cpu_s = {model_seconds:.1f}")
