@@ -78,13 +78,18 @@ Operating conditions
      - 1
      -
      - MS/s
+   * - source resistance of ``vinp`` and ``vinn``
+     -
+     - 100
+     -
+     - ohm
    * - full scale, differential
      -
      - 2.4
      -
      - Vpp
 
-The three corners below are tt (tt, 1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 °C, resistors and capacitors low), with ``dvdd`` equal to ``avdd`` and ``vref`` at 1.2 V in each. The ``clk`` source in the testbenches has 1 ns edges and 50 ohm, and ``vref`` is fed through 10 ohm.
+The three corners below are tt (tt, 1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 °C, resistors and capacitors low), with ``dvdd`` equal to ``avdd`` and ``vref`` at 1.2 V in each. The ``clk`` source in the testbenches has 1 ns edges and 50 ohm, and ``vref`` is fed through 10 ohm and each input through 100 ohm. Each input samples onto about 1.35 pF within a track of 4.5 clock cycles, so its source must settle a full-scale step in that time, and a source of 20 kohm a pin is failing.
 
 Operation
 ---------
@@ -101,7 +106,7 @@ A conversion takes 16 clock cycles. The input is tracked for cycles 0 to 4 and s
 Electrical characteristics
 --------------------------
 
-Min and max are taken over tt, ss_cold and ff_hot, and typ is the figure at tt, unless the condition names one corner. The Source column says how the converter was simulated: *extracted* is ``cdac`` extracted from its layout (capacitance only) with the sampler, comparator and bias as schematic netlists and the logic co-simulated behind its kit port buffers, and *extracted, gates* is the same with the logic as the kit's transistors. The Run column points to the table of runs that follows.
+Min and max are taken over tt, ss_cold and ff_hot, and typ is the figure at tt, unless the condition names one corner. The Source column says how the converter was simulated: *extracted* is ``cdac`` extracted from its layout (capacitance only) with the sampler, comparator and bias as schematic netlists and the logic co-simulated behind its kit port buffers, and *extracted, gates* is the same with the logic as the kit's transistors from the kit's schematic cell netlists, which carry no junction areas or cell wiring, so the power from ``dvdd``, the total power, the figure of merit and P/P_s are lower bounds. The Run column points to the table of runs that follows.
 
 .. list-table::
    :header-rows: 1

@@ -153,7 +153,7 @@ Figure             Run                                     Value    Expected
 ``power_uw``       ``logic_gates`` at tt, first conversion 27.0 uW  60 uW budget
 ================== ======================================= ======== ===========================
 
-``power_uw`` is the mean power from ``dvdd`` over one conversion in the gate view, including the 20 fF loads on all 87 outputs.
+``power_uw`` is the mean power from ``dvdd`` over one conversion in the gate view, including the 20 fF loads on all 87 outputs. The kit cells come from their schematic netlists, which carry no junction areas or cell wiring, so it is a lower bound.
 
 Cost
 ~~~~

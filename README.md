@@ -24,7 +24,7 @@ The transistor rows below come from one `bash .ci/run` on a clean clone of this 
 | `dc_levels` | `conversion.error_lsb`, tt, ss_cold, ff_hot | 0 LSB | 2 LSB | extracted DAC, other blocks schematic, logic co-simulated |
 | `dc_levels_mismatch` | `conversion.error_lsb`, 3 seeds a corner | 1 LSB | 4 LSB | extracted DAC, other blocks schematic, logic co-simulated |
 | `wake` | `conversion.wake_us` | 2.04 us | 3 us | extracted DAC, other blocks schematic, logic co-simulated |
-| `power` | `conversion_gates.power_uw`, tt | 85.2 uW | 180 uW | extracted DAC, other blocks schematic, logic as transistors |
+| `power` | `conversion_gates.power_uw`, tt | 85.2 uW | 180 uW | extracted DAC, other blocks schematic, logic as transistors from the kit's schematic cell netlists (no junction areas or cell wiring), so a lower bound |
 | `pd_current` | `pd_current.ipd_na`, ff_hot | 1.0 nA | 200 nA (stretch 50 nA) | extracted DAC, other blocks schematic, logic co-simulated |
 | `bias_startup` | `bias_startup.settle_us` | 0.62 us (ss_cold) | 1.0 us | schematic |
 | `cosim_clean`, `cosim_clean_pd` | `cosim_unknowns` | 0 | 0 | extracted DAC, other blocks schematic, logic co-simulated |
@@ -62,7 +62,7 @@ Each block has its own page in `doc/` (Sampler and capacitor DAC, Comparator, Bi
 
 | Pin | Direction | Description |
 |---|---|---|
-| `vinp`, `vinn` | analog in | input, 0 to 1.2 V each, common mode 0.6 V |
+| `vinp`, `vinn` | analog in | input, 0 to 1.2 V each, common mode 0.6 V, from a source of 100 ohm |
 | `vref` | analog in | 1.2 V reference, referred to `avss` |
 | `avdd`, `avss` | supply | analog supply, 1.62 to 1.98 V |
 | `dvdd`, `dvss` | supply | logic supply, the same rail as `avdd` within 50 mV |
