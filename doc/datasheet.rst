@@ -89,7 +89,7 @@ Operating conditions
      -
      - Vpp
 
-The three corners below are tt (tt, 1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 °C, resistors and capacitors low), with ``dvdd`` equal to ``avdd`` and ``vref`` at 1.2 V in each. The ``clk`` source in the testbenches has 1 ns edges and 50 ohm, and ``vref`` is fed through 10 ohm and each input through 100 ohm. Each input samples onto about 1.35 pF within a track of 4.5 clock cycles, so its source must settle a full-scale step in that time, and a source of 20 kohm a pin is failing.
+The three corners below are tt (tt, 1.80 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 105 °C, resistors and capacitors low), with ``dvdd`` equal to ``avdd`` and ``vref`` at 1.2 V in each. The ``clk`` source in the testbenches has 1 ns edges and 50 ohm, and ``vref`` is fed through 10 ohm and each input through 100 ohm. Each input samples onto about 1.35 pF (512 units of 2.64 fF, ``python3 -m model.sizing``, model) within a track of 4.5 clock cycles, so its source must settle a full-scale step in that time, and a source of 20 kohm a pin is failing (a run at ss_cold with full-scale swings between samples, made outside the project's benches and not kept).
 
 Operation
 ---------
